@@ -1,0 +1,45 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+R1 ?= 600k
+R2 ?= 400k
+CORNER ?= tt
+TEMP ?=
+CELL ?= 0
+
+.PHONY: deps widthlaw train templates sequences classify bump pytest signoff test budget layout pex model datasheet
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# generated data, in order: width law, classifier and data sets, template pins, bench sequences
+widthlaw:
+	$(PYTHON) model/widthlaw.py --corner tt
+
+train:
+	$(PYTHON) model/train.py
+
+templates:
+	$(PYTHON) model/pins.py
+
+sequences:
+	$(PYTHON) model/sequences.py
+
+classify:
+	@$(PYTHON) model/user.py classify --r1 $(R1) --r2 $(R2) --corner $(CORNER) --temp "$(TEMP)"
+
+bump:
+	@$(PYTHON) model/user.py bump --cell $(CELL) --corner $(CORNER) --temp "$(TEMP)"
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+test: pytest signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+budget layout pex model datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1

@@ -1,0 +1,19 @@
+MELVA classification of one sensor pair after a step
+.include ip/melva.spice
+.include ip/bump_array.spice
+.include benches/world.spice
+
+.param r1=600k r2=400k r1start=900k r2start=900k
+vr1ctl r1ctl 0 pwl(0 {r1start} 20u {r1start} 21u {r1})
+vr2ctl r2ctl 0 pwl(0 {r2start} 20u {r2start} 21u {r2})
+
+xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw cls0 cls1 cls2 cls3 melva
+
+.tran 0.5u 150u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata classify.txt v(cls0) v(cls1) v(cls2) v(cls3)
+.endc

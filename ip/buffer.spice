@@ -1,0 +1,18 @@
+.subckt buffer vdd vss vbp inp inn out
+
+* tail, four unit sources for 40 nA
+xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, 16 um2 each for about 2.1 mV of the offset sigma
+* the wells sit on the tail to avoid body effect, which keeps the tail source saturated at 450 mV and 1.62 V
+xinp mir inp tail tail sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn out inn tail tail sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror load, 12 um2 each for about 1.4 mV of the offset sigma and a mirror pole far above the unity-gain frequency
+xmird mir mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmiro out mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends
