@@ -60,3 +60,101 @@ First review
      - high
      - WTA devices sized for a height error of 5 % or less, and the model draws offsets, heights and the excitation ratio from seeded mismatch runs of the whole circuit.
      - ``model_agreement`` (not built yet, listed in the pending list)
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S-1
+     - The Lazzaro core sinks its bias through the w pins, but each w was fed only by a 20 nA PMOS threshold. The common node then falls until a runner-up carries the rest, and with mismatch two lines go high far from any boundary.
+     - high
+     - Each w is loaded by a PMOS diode that carries the whole core bias. Its copy is compared against the threshold.
+     - ``onehot`` with seeded mismatch (project rows onehot_none and onehot_many), ``wtastep`` (two_high_us)
+   * - S-2
+     - The settling bench ended only at class means and low-current points. A step from the runner-up's mean onto a close call charges the new winner's node with the difference current only.
+     - high
+     - ``step`` adds steps from the runner-up's class mean onto close calls of the 40-point set (see R2-1 for which ones gate), and the WTA clamps its loser nodes (R2-2).
+     - ``settle``, ``wtastep`` (tie_settle_*)
+   * - S-3
+     - A fixed well at vdd moves the width by three quarters of its range between corners, and a well at the pair's source follows process, temperature and vin.
+     - high
+     - New pin vfw on bump, bump_array and melva, driven by the template source at one constant voltage. The differential block is a doublet whose width follows vw - vfw only.
+     - ``widthlaw`` at every corner, ``agreement_corners``
+
+Review of the changed plan
+--------------------------
+
+The doublet, the new pin, the output driver, the WTA gain, the added steps and the one-hot row were reviewed before work on them started. The reviewer read only the requirements and the changed plan and ran small single-threaded ngspice decks on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R2-1
+     - The three closest calls of a typical 40-point set lead by 4, 10 and 18 %, inside the class-height error, so the transistors can settle on the other class and the step never reads a correct output.
+     - high
+     - Close calls that lead by 25 % or more gate the settling row. The three closest calls below that are timed and printed as tie_settle_us, which gates nothing.
+     - ``step`` (settle_us, tie_settle_us), sequence tests
+   * - R2-2
+     - At ss_cold the WTA alone takes 73 us to resolve a 0.34 nA difference, because the loser's node slews about 1.2 V on the difference current.
+     - high
+     - The loser nodes' swing is clamped in the WTA core, and the core is sized on close calls.
+     - ``wtastep`` (tie_settle_a_us to tie_settle_c_us), ``step`` at ss_cold
+   * - R2-3
+     - With the core bias at 40 G nA and a fixed 20 nA threshold, a 1 % tie holds two lines high for about 200 us.
+     - high
+     - The winner's copy is scaled so that the threshold sits at about half of it.
+     - ``wtastep`` (two_high_us), ``onehot``
+   * - R2-4
+     - A pfet_01v8 diode at w over the NMOS gate drop of the common node leaves the winner's common-node device 43 mV of drain voltage at ss_cold.
+     - medium
+     - pfet_01v8_lvt for the w diode and its copy, or a scaled copy, with w minus the common node printed.
+     - ``wtastep`` (t2_vds_mv at every corner)
+   * - R2-5
+     - An input-mirror gain above 4 buys no speed on close calls and costs headroom and power.
+     - medium
+     - Gain of 4 or less.
+     - ``wtastep``, ``power``
+   * - R2-6
+     - Half-tail mismatch shifts the doublet's peak by about 64 mV times the relative mismatch at the widest template, which was outside the offset budget.
+     - medium
+     - Half tails sized for 1.7 % or less, and the term added to the offset budget.
+     - ``bump_offset``
+   * - R2-7
+     - One bump shape scaled by a width cannot fit the doublet, whose top flattens as it widens (up to 12.7 % of peak error on a class cell).
+     - medium
+     - The model uses the doublet's own closed form, two shifted logistic curves, fitted per bump and corner.
+     - ``model_fit`` (model not built yet, listed in the pending list)
+   * - R2-8
+     - Pair A's vin and vr devices sit in wells at different potentials, so they cannot be interdigitated in one well.
+     - medium
+     - The vw well holds pair A's vin device and pair B's vr device, which form an input pair in its own well driven by the width voltage. The fixed well holds the other two. The doublet's offset is the mean of the two within-well differences, so common centroid inside each well cancels gradients.
+     - ``bump_offset``, layout and LVS of the bump array (not drawn yet)
+   * - R2-9
+     - The pair's source rises about 0.2 V per volt of the lower well, and the position of vfw sets the tail's headroom.
+     - low
+     - vfw at the bottom of the legal window, computed at ss_cold.
+     - ``widthlaw`` at ss_cold, ``bump`` operating point
+   * - R2-10
+     - The WTA and driver power line assumed a gain of 1.
+     - low
+     - Scaled copy, and the budget restated from the ``power`` run.
+     - ``power_tt``
+   * - R2-11
+     - Points between clusters are near ties, not far points, and the one-hot row costs CPU time.
+     - low
+     - The far points are the two corners of the sensor plane where the winner leads by most, and the row runs 10 samples at tt.
+     - ``onehot``, CI time

@@ -118,11 +118,14 @@ def main(argv=None):
         print(f"misses = {len(misses)}")
     elif args.bench == "step":
         times = [settling_time(time, lines, vdd, w) for w in windows]
-        worst = int(np.argmax(times))
         for index, (window, seconds) in enumerate(zip(windows, times)):
             print(f"step_{index}_us = {seconds * 1e6:.3f}")
-        print(f"settle_us = {times[worst] * 1e6:.3f}")
-        print(f"* slowest: {windows[worst]['what']}")
+        for name, chosen in (("settle_us", True), ("tie_settle_us", False)):
+            picked = [i for i, w in enumerate(windows) if w.get("gating", True) == chosen]
+            if picked:
+                worst = max(picked, key=lambda i: times[i])
+                print(f"{name} = {times[worst] * 1e6:.3f}")
+                print(f"* slowest for {name}: {windows[worst]['what']}")
     else:
         counts = count_high(time, lines, vdd, windows)
         print(f"lines_high_min = {min(counts)}")

@@ -84,22 +84,23 @@ def test_final_winner_and_its_time(tmp_path):
     assert measure.final_winner(time, lines, VDD, 20e-6)[0] == -1
 
 
-def test_step_main_prints_the_slowest_window(tmp_path, monkeypatch, capsys):
+def test_step_main_keeps_close_calls_apart(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 400e-6, 4001)
     lines = one_hot(time, 0, 0, 0)
     lines[:, 0] = 0
     lines[time < 130e-6, 1] = VDD          # window 0 expects 1 but ends on 2
     lines[time >= 130e-6, 2] = VDD         # window 1 expects 2, correct from its start
-    sequence = {"windows": [{"start": 100e-6, "end": 200e-6, "expected": 1, "what": "a"},
-                            {"start": 300e-6, "end": 400e-6, "expected": 2, "what": "b"}]}
+    sequence = {"windows": [{"start": 100e-6, "end": 200e-6, "expected": 1, "what": "a", "gating": False},
+                            {"start": 300e-6, "end": 400e-6, "expected": 2, "what": "b", "gating": True}]}
     monkeypatch.setattr(measure, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "step_seq.json").write_text(json.dumps(sequence))
     waves(tmp_path / "step.txt", time, lines)
     assert measure.main(["step", "--waves", str(tmp_path / "step.txt"), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
-    assert "settle_us = 100.000" in out
-    assert "step_1_us = 0.000" in out
+    assert "\nsettle_us = 0.000" in out
+    assert "tie_settle_us = 100.000" in out
+    assert "step_0_us = 100.000" in out
 
 
 def test_read_waves_round_trip(tmp_path):

@@ -1,0 +1,123 @@
+MELVA bump width law over the template mean and the well voltage
+
+.param vfw=1.36
+.param vr=0.3
+.param vw={vfw}
+
+* supply and bias
+vsupply vdd 0 {vdd}
+iref iref 0 0.5u
+xbias vdd 0 iref s1 s2 vbp vcp vbn vcn bias
+rs1 s1 0 600k
+rs2 s2 0 600k
+
+* 20 nA input sink from two cascoded unit sinks
+xsink1 sinkc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink2 sinkc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcas1 sinkd vcn sinkc 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcas2 sinkd vcn sinkc 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmeasin iin sinkd 0
+
+* sensor buffer and template DAC outputs
+vsensor sensor 0 {vr}
+rsensor sensor vin 20k
+csensor vin 0 1p
+vdacr dacr 0 {vr}
+rdacr dacr vr 20k
+cdacr vr 0 1p
+vdacw dacw 0 {vw}
+rdacw dacw vw 20k
+cdacw vw 0 1p
+vdacf dacf 0 {vfw}
+rdacf dacf vfw 20k
+cdacf vfw 0 1p
+
+xdut vdd 0 vin vr vw vfw iin iout vcp bump
+
+* next stage, a copy of a bump input diode
+vmeasout load iout 0
+xnext1 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext2 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext3 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext4 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext5 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext6 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnextcas1 load vcp nextc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnextcas2 load vcp nextc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+let vfw_v = @vdacf[dc]
+* the wells top out at the lowest supply, 1.62 V, at every corner
+let vtop = 1.62
+let rows = 5
+let columns = 7
+let vrs = 0.15 + 0.075 * vector(rows)
+let dvws = (vtop - vfw_v) * vector(columns) / (columns - 1)
+let gains = vector(rows * columns)
+let widths = vector(rows * columns)
+
+* one vin sweep for every grid point, 250 mV either side of the mean
+let j = 0
+while j < rows
+  let vrj = vrs[j]
+  set row = "$&j"
+  echo vr_{$row} = $&vrj
+  alter vdacr dc = $&vrj
+  let lo = vrj - 0.25
+  let hi = vrj + 0.25
+  let k = 0
+  while k < columns
+    let dvwk = dvws[k]
+    set column = "$&k"
+    if j = 0
+      echo dvw_{$column} = $&dvwk
+    end
+    let vwk = vfw_v + dvwk
+    alter vdacw dc = $&vwk
+    dc vsensor $&lo $&hi 0.5m
+    let out = i(vmeasout)
+    let peak = vecmax(out)
+    let level = 0.6065 * peak
+    let left = 0
+    let right = 0
+    meas dc left when i(vmeasout)=$&level rise=1
+    meas dc right when i(vmeasout)=$&level fall=1
+    let middle = (left + right) / 2
+    meas dc input find i(vmeasin) at=$&middle
+    let sig = (right - left) / 2 * 1000
+    let gain = peak / input
+    echo sig_{$row}_{$column} = $&sig
+    echo gain_{$row}_{$column} = $&gain
+    let widths[j * columns + k] = sig
+    let gains[j * columns + k] = gain
+    destroy $curplot
+    let k = k + 1
+  end
+  let j = j + 1
+end
+
+* summary
+let sigma_nat_mv = widths[2 * columns]
+let sigma_max_mv = widths[columns - 1]
+let gain_mean = mean(gains)
+let gain_spread_pct = 0
+let j = 0
+while j < rows
+  let top = widths[j * columns + columns - 1]
+  if top < sigma_max_mv
+    let sigma_max_mv = top
+  end
+  let j = j + 1
+end
+let n = 0
+while n < rows * columns
+  let deviation = abs(gains[n] / gain_mean - 1) * 100
+  if deviation > gain_spread_pct
+    let gain_spread_pct = deviation
+  end
+  let n = n + 1
+end
+print vfw_v sigma_nat_mv sigma_max_mv gain_spread_pct
+.endc
+.end
