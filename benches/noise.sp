@@ -1,4 +1,7 @@
-buffer input noise in unity gain
+buffer input noise in unity gain with its bump-array load
+.include ip/bump_array.spice
+.include benches/templates.spice
+.include benches/array_load.spice
 
 vsup vdd 0 {vdd}
 iref iref 0 0.5u
@@ -11,9 +14,8 @@ vsens sens 0 dc 0.3 ac 1
 rsens sens inp 600k
 xbuf vdd 0 vbp inp out out buffer
 
-* 1 pF stands in for the bump array gates until the real array is placed, plus 20 fF of wire
-cload out 0 1p
-cwire out 0 20f
+xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
+xload vdd out vbp vcp vbn vcn vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw array_load
 
 .noise v(out) vsens dec 20 1 100k
 

@@ -8,6 +8,9 @@ xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw
 
 .tran 0.5u {tstop}
 
+* an analog node beside the line count, so the mismatch samples can be told apart
+.meas tran winner_node_v find v(xdut.ic0) at={end0}
+
 .control
 run
 set wr_singlescale

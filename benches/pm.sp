@@ -1,4 +1,7 @@
-buffer loop gain at both ends of the sensor range
+buffer loop gain with its bump-array load at both ends of the sensor range
+.include ip/bump_array.spice
+.include benches/templates.spice
+.include benches/array_load.spice
 
 vsup vdd 0 {vdd}
 iref iref 0 0.5u
@@ -18,11 +21,10 @@ lbrkh outh innh 1e9
 cinjh innh injh 1
 vinjh injh 0 dc 0 ac 1
 
-* 1 pF stands in for the bump array gates until the real array is placed, plus 20 fF of wire
-cloadl outl 0 1p
-cwirel outl 0 20f
-cloadh outh 0 1p
-cwireh outh 0 20f
+* each buffer drives its own copy of the bump array
+xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
+xloadl vdd outl vbp vcp vbn vcn vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw array_load
+xloadh vdd outh vbp vcp vbn vcn vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw array_load
 
 .ac dec 20 0.1 100meg
 

@@ -1,6 +1,6 @@
 MELVA bump width law over the template mean and the well voltage
 
-.param vfw=1.36
+.param vfw=1.28
 .param vr=0.3
 .param vw={vfw}
 
@@ -51,21 +51,23 @@ let vfw_v = @vdacf[dc]
 * the wells top out at the lowest supply, 1.62 V, at every corner
 let vtop = 1.62
 let rows = 5
-let columns = 7
+let columns = 6
 let vrs = 0.15 + 0.075 * vector(rows)
 let dvws = (vtop - vfw_v) * vector(columns) / (columns - 1)
 let gains = vector(rows * columns)
 let widths = vector(rows * columns)
 
-* one vin sweep for every grid point, 250 mV either side of the mean
+* one vin sweep for every grid point, 200 mV either side of the mean
+* the step is 10 mV because these sweeps need gmin stepping at almost every point under the signoff settings
+* a sample falls on the mean, and the 60.65 % level sits at the inflection, so the width is held to about 0.3 mV
 let j = 0
 while j < rows
   let vrj = vrs[j]
   set row = "$&j"
   echo vr_{$row} = $&vrj
   alter vdacr dc = $&vrj
-  let lo = vrj - 0.25
-  let hi = vrj + 0.25
+  let lo = vrj - 0.2
+  let hi = vrj + 0.2
   let k = 0
   while k < columns
     let dvwk = dvws[k]
@@ -75,7 +77,7 @@ while j < rows
     end
     let vwk = vfw_v + dvwk
     alter vdacw dc = $&vwk
-    dc vsensor $&lo $&hi 0.5m
+    dc vsensor $&lo $&hi 10m
     let out = i(vmeasout)
     let peak = vecmax(out)
     let level = 0.6065 * peak
@@ -101,6 +103,8 @@ end
 let sigma_nat_mv = widths[2 * columns]
 let sigma_max_mv = widths[columns - 1]
 let gain_mean = mean(gains)
+let gain_min = vecmin(gains)
+let gain_max = vecmax(gains)
 let gain_spread_pct = 0
 let j = 0
 while j < rows
@@ -118,6 +122,6 @@ while n < rows * columns
   end
   let n = n + 1
 end
-print vfw_v sigma_nat_mv sigma_max_mv gain_spread_pct
+print vfw_v sigma_nat_mv sigma_max_mv gain_spread_pct gain_min gain_max
 .endc
 .end

@@ -1,10 +1,14 @@
 .subckt buffer vdd vss vbp inp inn out
 
-* tail, four unit sources for 40 nA
+* tail, eight unit sources for 80 nA, so the follower slews its 1.5 pF bump-array load at 50 mV/us
 xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 16 um2 each for about 2.1 mV of the offset sigma
 * the wells sit on the tail to avoid body effect, which keeps the tail source saturated at 450 mV and 1.62 V

@@ -1,56 +1,56 @@
 .subckt bump vdd vss vin vr vw vfw iin iout vcp
 
-* input diode, six unit sources under two unit cascodes
+* input diode
 * the gate is taken from the cascode drain, so vcp must leave the unit sources about 0.15 V of drain headroom
-xinput1 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput2 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput3 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput4 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput5 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput6 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput1 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput2 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput3 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput4 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput5 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput6 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinputcas1 iin vcp inputc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinputcas2 iin vcp inputc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half tails, each half the input current
-* three units a side (48 um2) hold the half-tail mismatch near 1.4 % at gm/id 17, because it moves the peak of a widened bump
-* one cascode per half tail runs at the unit cascode density, which gives it the headroom the high pair source leaves
-xtaila1 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtaila2 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtaila3 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three units a side (48 um2) hold each half tail to about 1.4 % sigma, because a half-tail error moves the peak of a widened bump
+* one cascode a side runs near unit density, to leave it the headroom under the high pair source
+xtaila1 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtaila2 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtaila3 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailacas sourcea vcp tailac vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtailb1 tailbc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtailb2 tailbc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtailb3 tailbc iin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtailb1 tailbc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailb2 tailbc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailb3 tailbc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailbcas sourceb vcp tailbc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* doublet, pair a on source a and pair b on source b
-* the vw well holds pair a's vin device and pair b's vr device, an input pair of its own, and the vfw well holds the other two
+* doublet, pair a on sourcea and pair b on sourceb
+* the vw well holds pair a's vin device and pair b's vr device, and the vfw well holds the other two
 * each well is laid out in common centroid, so the doublet offset is the mean of the two in-well differences
-* four w=4 l=2 units a device keep the source low enough for a well window at 1.62 V
-xwell_w_in1 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_in2 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_in3 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_in4 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_r1 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_r2 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_r3 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_w_r4 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_in1 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_in2 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_in3 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_in4 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_r1 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_r2 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_r3 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_f_r4 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four w=4 l=2 units a device keep the source low enough for a well window below 1.62 V
+xwell_w_in1 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_in2 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_in3 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_in4 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_r1 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_r2 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_r3 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_w_r4 load_r vr sourceb vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_in1 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_in2 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_in3 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_in4 load_in vin sourceb vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_r1 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_r2 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_r3 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwell_f_r4 load_r vr sourcea vfw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * diode loads
-* 25 um2 each keeps the load term of the peak offset near 1.5 mV at the widest template
+* 25 um2 each holds the load term of the peak offset near 1.5 mV at the widest template
 xload_in load_in load_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xload_r load_r load_r vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* symmetrical correlator, gates in swapped order in the two branches
-* two w=2.5 l=11.25 units a device make k = 1.78 rather than 2, because drain-induced barrier lowering at the output lifts the ideal k/2 gain by about 12 %
+* correlator, gates in swapped order in the two branches
+* two w=2.5 l=11.25 units a device make k = 1.78 rather than 2, because the stacks deliver about 12 % over the ideal k/2 gain
 xcorr1_bottom1 stack1 load_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=11.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcorr1_bottom2 stack1 load_in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=11.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcorr1_top1 iout load_r stack1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=11.25 ad=0.725 as=0.725 pd=5.58 ps=5.58

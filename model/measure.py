@@ -96,7 +96,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["agree40", "step", "onehot", "classify"])
     parser.add_argument("--waves", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--start", type=float, default=20e-6, help="classify: time of the sensor step (s)")
+    parser.add_argument("--start", type=float, default=200e-6, help="classify: time of the sensor step (s)")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

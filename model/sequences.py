@@ -10,7 +10,7 @@ from rbf import CASES, CLASSES, ROOT, V_HIGH, V_LOW, classify, load_classifier, 
 
 BENCHES = ROOT / "benches"
 EDGE = 1e-6
-START = 20e-6
+START = 200e-6
 AGREE_HOLD = 150e-6
 STEP_PRESET = 100e-6
 STEP_WINDOW = 100e-6
@@ -127,22 +127,22 @@ def held(name, points, hold, means, sigmas):
 
 
 def offset(means, sigmas):
-    """The cell with the widest template, swept on its own sensor through 20 kOhm; the other sensor sits at that class's other mean."""
+    """The cell with the widest template, ramped up and down on its own sensor through 20 kOhm after power-up; the other sensor sits at that class's other mean."""
     klass, feature = np.unravel_index(int(np.argmax(sigmas)), sigmas.shape)
     other = 1 - feature
     swept, held_node = f"s{feature + 1}", f"s{other + 1}"
     mean, sigma = means[klass, feature], sigmas[klass, feature]
     deck = [f"* {GENERATED}",
             f"* cell {2 * klass + feature}: class {klass}, sensor {feature + 1}, sigma {sigma * 1e3:.1f} mV",
-            f"vsweep sweep 0 {mean:.5f}",
+            f"vsweep sweep 0 pwl(0 {mean - 2 * sigma:.4f} 200u {mean - 2 * sigma:.4f} 500u {mean + 2 * sigma:.4f} "
+            f"800u {mean - 2 * sigma:.4f})",
             f"rsweep sweep {swept} 20k",
             f"rsensor {held_node} 0 {resistance(means[klass, other]):.0f}",
             f"csensor1 s1 0 2p",
             f"csensor2 s2 0 2p",
             f"bprobe probe 0 v=v(xdut.ic{klass})",
             f"bsensor sensor 0 v=v({swept})",
-            f"bmean mean 0 v=v(vr{2 * klass + feature})",
-            f".dc vsweep {mean - 2.5 * sigma:.4f} {mean + 2.5 * sigma:.4f} 0.5m"]
+            f"bmean mean 0 v=v(vr{2 * klass + feature})"]
     (BENCHES / "offset_seq.spice").write_text("\n".join(deck) + "\n")
 
 

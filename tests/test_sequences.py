@@ -42,7 +42,7 @@ def test_close_calls_start_at_the_runner_up_mean():
 
 
 def test_schedule_edges_and_ends():
-    times, r1, r2, ends = sequences.schedule(np.array([[0.15, 0.45], [0.45, 0.15]]), [100e-6, 50e-6])
+    times, r1, r2, ends = sequences.schedule(np.array([[0.15, 0.45], [0.45, 0.15]]), [100e-6, 50e-6], first_hold=20e-6)
     assert ends == pytest.approx([120e-6, 170e-6])
     assert r1[0] == pytest.approx(300e3) and r2[0] == pytest.approx(900e3)
     assert times[1:3] == pytest.approx([120e-6, 121e-6])
