@@ -8,7 +8,7 @@ CORNER ?= tt
 TEMP ?=
 CELL ?= 0
 
-.PHONY: deps widthlaw train templates sequences classify bump pytest signoff test budget layout pex model datasheet
+.PHONY: deps widthlaw train templates sequences classify bump pytest signoff templates-check test budget layout pex model datasheet
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -38,7 +38,11 @@ pytest:
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+# the committed width law, and so the templates, must match the bump that signoff just simulated
+templates-check:
+	$(PYTHON) model/widthlaw.py --log build/signoff/melva/spec/widthlaw/tt/run.log --check
+
+test: pytest signoff templates-check
 	@echo "signoff/pending:"; cat signoff/pending
 
 budget layout pex model datasheet:

@@ -1,6 +1,6 @@
 .subckt bump vdd vss vin vr vw vfw iin iout vcp
 
-* input diode
+* input diode, same unit as the half tails
 * the gate is taken from the cascode drain, so vcp must leave the unit sources about 0.15 V of drain headroom
 xinput1 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput2 inputc iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,7 +12,8 @@ xinputcas1 iin vcp inputc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xinputcas2 iin vcp inputc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half tails, each half the input current
-* three units a side (48 um2) hold each half tail to about 1.4 % sigma, because a half-tail error moves the peak of a widened bump
+* small units keep the input node light, because it settles on the first bump's output current, down to a nA
+* the half tails then match to about 3 % sigma, which moves the peak of the widest template by about 2 mV
 * one cascode a side runs near unit density, to leave it the headroom under the high pair source
 xtaila1 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtaila2 tailac iin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,7 +27,8 @@ xtailbcas sourceb vcp tailbc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 * doublet, pair a on sourcea and pair b on sourceb
 * the vw well holds pair a's vin device and pair b's vr device, and the vfw well holds the other two
 * each well is laid out in common centroid, so the doublet offset is the mean of the two in-well differences
-* four w=4 l=2 units a device keep the source low enough for a well window below 1.62 V
+* four w=16 l=1 units a device put the pair deep in weak inversion, which narrows the natural bump to about 50 mV,
+* and hold the source low enough for a 340 mV well window under 1.62 V
 xwell_w_in1 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwell_w_in2 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwell_w_in3 load_in vin sourcea vw sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -76,11 +76,30 @@ def write(law, corner, path=WIDTHLAW):
     Path(path).write_text(json.dumps(data, indent=2) + "\n")
 
 
+def compare(law, stored, sigma_mv=0.5, gain_pct=0.5):
+    """Where a fresh width law departs from the stored one, in words; empty when they agree."""
+    problems = []
+    if abs(law["vfw"] - stored["vfw"]) > 1e-6:
+        problems.append(f"vfw {law['vfw']} V against {stored['vfw']} V")
+    for axis in ("vr", "dvw"):
+        if law[axis].shape != stored[axis].shape or not np.allclose(law[axis], stored[axis], atol=1e-6):
+            problems.append(f"{axis} axis differs")
+    if not problems:
+        worst_sigma = np.max(np.abs(law["sigma"] - stored["sigma"])) * 1e3
+        worst_gain = np.max(np.abs(law["gain"] / stored["gain"] - 1.0)) * 100
+        if worst_sigma > sigma_mv:
+            problems.append(f"widths differ by up to {worst_sigma:.2f} mV")
+        if worst_gain > gain_pct:
+            problems.append(f"gains differ by up to {worst_gain:.2f} %")
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="measure the bump width law and store it for the template mapping")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--log", type=Path, help="read this widthlaw run log instead of running the bench")
     parser.add_argument("--out", type=Path, default=WIDTHLAW)
+    parser.add_argument("--check", action="store_true", help="compare the log with the stored width law and write nothing")
     args = parser.parse_args(argv)
 
     log = args.log
@@ -88,6 +107,10 @@ def main(argv=None):
         subprocess.run(["signoff", "sim", "signoff/melva.toml", "widthlaw", "--corner", args.corner], cwd=ROOT, check=True)
         log = Path(str(RUN_LOG).format(corner=args.corner))
     law = parse(Path(log).read_text())
+    if args.check:
+        problems = compare(law, load_widthlaw(args.out))
+        print("widthlaw: " + ("; ".join(problems) if problems else f"{args.out.name} matches the bump"))
+        return 1 if problems else 0
     write(law, args.corner, args.out)
     numbers = summary(law)
     print(f"sigma_nat {numbers['sigma_nat'] * 1e3:.1f} mV, sigma_max {numbers['sigma_max'] * 1e3:.1f} mV, "

@@ -53,3 +53,14 @@ def test_far_points_pick_the_clearest_corners():
     means = np.array([[0.16, 0.16], [0.30, 0.30], [0.31, 0.30], [0.30, 0.31]])
     far = sequences.far_points(means, SIGMAS)
     assert np.allclose(far[0], [0.15, 0.15])
+
+
+def test_committed_sequences_are_what_the_generator_writes(tmp_path, monkeypatch):
+    names = ["agree40", "step", "power", "onehot"]
+    before = {name: (sequences.BENCHES / f"{name}_seq.spice").read_text() for name in names}
+    before["offset"] = (sequences.BENCHES / "offset_seq.spice").read_text()
+    monkeypatch.setattr(sequences, "BENCHES", tmp_path)
+    assert sequences.main([]) == 0
+    for name in names:
+        assert (tmp_path / f"{name}_seq.spice").read_text() == before[name], name
+    assert (tmp_path / "offset_seq.spice").read_text() == before["offset"]

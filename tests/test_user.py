@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+import user
+
+
+def test_ohms_reads_suffixes():
+    assert user.ohms("600k") == pytest.approx(600e3)
+    assert user.ohms("0.45meg") == pytest.approx(450e3)
+    assert user.ohms("900000") == pytest.approx(900e3)
+
+
+@pytest.mark.parametrize("text", ["250k", "901k", "abc", "", "-400k", "6e5"])
+def test_ohms_refuses_out_of_range_or_garbled(text):
+    with pytest.raises(user.UsageError):
+        user.ohms(text)
+
+
+def test_corner_names():
+    assert user.corner("ss") == "ss_cold"
+    assert user.corner("ff") == "ff_hot"
+    assert user.corner("tt") == "tt"
+    with pytest.raises(user.UsageError):
+        user.corner("nokit")
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "x", "1.5"])
+def test_cell_refuses(text):
+    with pytest.raises(user.UsageError):
+        user.cell(text)
+
+
+def test_temperature_window():
+    assert user.temperature("") is None
+    assert user.temperature("70") == 70
+    for text in ("71", "-5", "hot"):
+        with pytest.raises(user.UsageError):
+            user.temperature(text)
+
+
+def test_start_point_is_the_farthest_mean():
+    means = np.array([[0.2, 0.2], [0.4, 0.2], [0.2, 0.4], [0.4, 0.4]])
+    start = user.start_point(420e3, 400e3, means)
+    assert start == pytest.approx([800e3, 800e3])
+    start = user.start_point(780e3, 800e3, means)
+    assert start == pytest.approx([400e3, 400e3])
+
+
+@pytest.mark.parametrize("args", [["classify", "--r1", "1meg"], ["classify", "--corner", "nokit"],
+                                  ["bump", "--cell", "9"], ["classify", "--temp", "100"]])
+def test_bad_arguments_run_nothing(args, monkeypatch, capsys):
+    monkeypatch.setattr(user.subprocess, "run", lambda *a, **k: pytest.fail("signoff was started"))
+    assert user.main(args) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("melva: ") and "\n" not in err

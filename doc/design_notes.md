@@ -13,3 +13,29 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 ## Buffer
 
 **Follower error of +2.2 to +2.7 mV at 150 mV (open).** At the low end of the input range the output sits 2.2 to 2.7 mV above the input (``pm`` bench, every corner, DC loop gain about 37 dB); at 450 mV the error is under 0.5 mV. The cause is the NMOS mirror's drain-voltage mismatch, with the output near 0.15 V against about 0.5 V on the diode side. Longer pair or mirror devices did not help, because drain conductance in weak inversion barely falls with L in this model. It enters the offset row as a systematic shift.
+
+## Bump
+
+**Natural width of 62.5 mV left no room for the training recipe.** With each pair device made of four w = 4, l = 2 um units, the first bump (``widthlaw`` at tt) measured a natural width of 62.5 mV and a widest width of 83.3 mV. The pair ran at about 1 nA a square, where pfet_01v8 is already in moderate inversion and its slope factor is about 1.65 rather than 1.35. Trained widths of at least 1.1 times the natural width then leave four clusters in the 150 to 450 mV plane with a float accuracy near 55 %, below the 70 % that the recipe asks. Each unit was made w = 16, l = 1 um, four times the W/L at twice the gate area, which brought the natural width to 50.6 mV. The wider pair also lowered the source by about 80 mV at ss_cold, so vfw moved from 1.36 to 1.28 V and the window grew to 340 mV, and the widest width reached 92 mV (1.82 times natural).
+
+**Peak gain of 1.10 to 1.13 at k = 2.** The stacked correlator delivers about 12 % more than the ideal k/2. Correlator devices of two w = 2.5, l = 11.25 um units (k = 1.78) give 0.99 to 1.03 at every corner.
+
+**Slow settling through the second bump's input.** With w = 2, l = 8 um units in the input diode and half tails, steps onto low-current points took up to 47.6 us at tt (``step``), because the second bump's input node settles on the first bump's output current, which can be about a nA. Units of w = 1, l = 4 um, a quarter of the gate area at the same W/L, brought the worst step to 42.7 us at tt and 46.0 us at ss_cold. The half tails now match to about 3 % sigma rather than 1.4 %, which the offset row absorbs (2.41 mV sigma at tt, 30 samples).
+
+**Missed crossings near the range ends.** With vr = 0.2 V at the widest vw, the left 60.65 % point fell below 150 mV and the first ``bump`` testbench lost it. The sweep now runs from 0 to 0.6 V.
+
+**Floor read too close to the peak.** The first ``bump`` testbench read the floor at the end of the sensor range, 150 mV from a mean of 300 mV, and found 8.7 to 9.8 %, which is the bump's own tail rather than leakage. The floor is now read 300 mV from the mean, where it is 0.23 % at tt and 0.47 % at ff_hot. A class cell far from its template multiplies two such tails.
+
+## Winner-take-all and output drivers
+
+**Two lines high in near ties.** The first output driver used uncascoded w = 2, l = 2 um lvt copies of the w diode. Their drains sat near 1.3 V against a diode at 0.2 to 0.4 V, so drain-induced barrier lowering raised the copy by about 45 % at ff_hot and the line turned over at 24 to 32 nA, below half the 70 nA core bias. A 1 % tie then held two lines high for 12.8 us at tt. The copies are now cascoded on vcp and l = 4 um, with eight diodes to four copies, which moved the turnover to 41 to 45 nA and brought the time with two lines high to zero (``wtastep``, every corner).
+
+**Class-node level outside 0.6 to 0.9 V at tt and ff_hot (open).** The PMOS input diodes hold ic at 0.61 to 0.79 V at ss_cold but at 0.85 to 1.04 V at tt and 1.13 to 1.32 V at ff_hot (``wtastep``). A diode referred to vdd follows the 0.36 V supply spread and the threshold spread. Only the lower bound matters for the correlator, which stays saturated down to about 0.56 V, so no change was made.
+
+## Testbenches
+
+**DC sweeps need gmin stepping at almost every point.** Under the simulator settings that signoff uses, a DC sweep of the bump needs dynamic gmin stepping at most points, about 0.1 s a point with the bias block attached. ``widthlaw`` took 7 minutes at tt with 4 mV steps, and a 30-sample ``offset`` DC sweep would have taken about 25 minutes at tt. ``widthlaw`` now steps 10 mV with a sample on each mean, and ``offset`` ramps the sensor node up and down in a transient and averages the two peak positions, which cancels the ramp lag (about 7 mV each way at tt). It runs 30 samples at tt in under 2 minutes.
+
+**Power-up takes about 110 us.** The bias needs 30 to 40 us to start, and the first winner appears about 110 us after the supply ramp, with all four lines briefly high at power-up. The system testbenches hold their first point 200 us before any measurement, and ``classify`` steps the sensors at 200 us.
+
+**Control-section vectors from dot measures.** ``power`` first computed its figure in the control section from ``.meas`` results, which ngspice does not keep as vectors there, so the run failed. The figure is now a ``.meas`` param of the four window averages.
