@@ -8,7 +8,7 @@ CORNER ?= tt
 TEMP ?=
 CELL ?= 0
 
-.PHONY: deps widthlaw train templates sequences classify bump pytest signoff templates-check test budget layout pex model datasheet
+.PHONY: deps widthlaw train templates sequences plots classify bump pytest signoff templates-check test budget layout pex model datasheet
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -25,6 +25,9 @@ templates:
 
 sequences:
 	$(PYTHON) model/sequences.py
+
+plots:
+	$(PYTHON) model/plots.py
 
 classify:
 	@$(PYTHON) model/user.py classify --r1 $(R1) --r2 $(R2) --corner $(CORNER) --temp "$(TEMP)"

@@ -158,3 +158,47 @@ The doublet, the new pin, the output driver, the WTA gain, the added steps and t
      - low
      - The far points are the two corners of the sensor plane where the winner leads by most, and the row runs 10 samples at tt.
      - ``onehot``, CI time
+
+Status as landed
+----------------
+
+The covering runs below are from one ``signoff run signoff/melva.toml`` on the schematic of every block, at tt, ss_cold and ff_hot. The bump array is not drawn and the model is not built, so the cases that name them are open on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Case
+     - Result
+   * - DR-1
+     - ``agree40`` 95 % and ``step`` 46.0 us at ss_cold; the class nodes sit at 0.61 V or more at every corner (``wtastep``).
+   * - DR-2
+     - iref_headroom met, 0.61 V at ss_cold.
+   * - DR-3, DR-6
+     - Natural width 50.6 mV and widest width 92.1 mV at tt; ``bump_offset`` 2.41 mV sigma over 30 samples at tt, on the schematic. The mapping test refuses templates outside the measured range.
+   * - DR-4
+     - Peak gain 0.986 to 1.031 over the legal ranges at every corner, spread 0.026 %.
+   * - DR-5
+     - Trained widths 57.1 to 68.3 mV inside 55.7 to 82.9 mV; float accuracy 72.7 %.
+   * - DR-7, S-2, R2-1
+     - ``settle`` met at every corner (worst 46.0 us at ss_cold). The two closest calls (1 % lead) do not settle on the float class within 100 us at any corner and are reported as tie_settle_us.
+   * - DR-8
+     - wta_overshoot 0.55 % at most.
+   * - DR-9, R2-7
+     - Open: the model is not built.
+   * - S-1, R2-3
+     - One line high at every held point in 10 mismatch samples at tt (``onehot``); no time with two lines high in the near ties at any corner (``wtastep``).
+   * - S-3, R2-9
+     - vfw = 1.28 V from the template source; the width law at ss_cold and ff_hot spans 48.6 to 55.2 mV natural and 91.8 to 93.9 mV widest.
+   * - R2-2
+     - The core has no clamp. Its cascoded copies keep the vote nodes light, and the 1.36 nA close call resolves in 9.7 us at ss_cold (wta_close_call row).
+   * - R2-4
+     - lvt w diode; 636 mV of drain voltage at ss_cold (wta_headroom row).
+   * - R2-5, R2-10
+     - Gain 2; 4.02 uW in all at tt.
+   * - R2-8
+     - Grouping in the netlist as described; the common-centroid layout is open with the bump array.
+   * - R2-6
+     - The half tails were later made smaller for speed (about 3 % sigma each); the offset row still holds at 2.41 mV.
+   * - R2-11
+     - Far points are the two clearest corners of the plane.

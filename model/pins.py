@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rbf import CLASSES, CLASSIFIER, FEATURES, ROOT, load_classifier  # noqa: E402
@@ -22,7 +23,8 @@ def width_curve(law, vr):
     """sigma against vw - vfw at one template mean, interpolated between the measured vr rows."""
     if not law["vr"][0] <= vr <= law["vr"][-1]:
         raise OutOfRange(f"mean {vr * 1e3:.1f} mV lies outside the measured {law['vr'][0] * 1e3:.0f} to {law['vr'][-1] * 1e3:.0f} mV")
-    return np.array([np.interp(vr, law["vr"], law["sigma"][:, k]) for k in range(len(law["dvw"]))])
+    sigma = RegularGridInterpolator((law["vr"], law["dvw"]), law["sigma"])
+    return sigma(np.column_stack([np.full(len(law["dvw"]), vr), law["dvw"]]))
 
 
 def well_offset(law, vr, sigma):
