@@ -132,10 +132,10 @@ def offset(means, sigmas):
     other = 1 - feature
     swept, held_node = f"s{feature + 1}", f"s{other + 1}"
     mean, sigma = means[klass, feature], sigmas[klass, feature]
+    low, high = mean - 2 * sigma, mean + 2 * sigma
     deck = [f"* {GENERATED}",
             f"* cell {2 * klass + feature}: class {klass}, sensor {feature + 1}, sigma {sigma * 1e3:.1f} mV",
-            f"vsweep sweep 0 pwl(0 {mean - 2 * sigma:.4f} 200u {mean - 2 * sigma:.4f} 500u {mean + 2 * sigma:.4f} "
-            f"800u {mean - 2 * sigma:.4f})",
+            f"vsweep sweep 0 pwl(0 {low:.4f} 200u {low:.4f} 500u {high:.4f} 800u {low:.4f})",
             f"rsweep sweep {swept} 20k",
             f"rsensor {held_node} 0 {resistance(means[klass, other]):.0f}",
             f"csensor1 s1 0 2p",
