@@ -1,16 +1,14 @@
 .subckt wta vdd vss ic0 ic1 ic2 ic3 w0 w1 w2 w3 vbp vcp vbn vcn
-* input mirror gain 2, core bias 7 units (70 nA), at least 1.5 times twice the 22 nA class current
-* class-height sigma is about 4 % at ss_cold: mirror 1.8 mV on a 54 mV/e slope, input pair 0.84 mV on 36 mV/e
-* the w=4 l=4 diode holds ic above 0.6 V at ss_cold with 22 nA
-* each copy gets its own cascode, twice a unit cascode for twice its current, so the vote node stays light
-* and the close-call slew is short; the follower is small because its offset only moves its own vote level
+* input mirror gain 1 for the 40 nA class peak, core bias 7 units (70 nA), at least 1.5 times the largest copy
+* a w=4 l=4 diode and copy keep the mirror's class-height sigma near 4 % at ss_cold, where w=4 l=2 gave 5.6 %
+* one copy rather than two cuts the class-node gate area by a third at twice the current
+* the copy is cascoded so the vote node stays light and the close-call slew is short
+* the follower is small because its offset only moves its own vote level
 
 * class 0
 xdiode0 ic0 ic0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy0_1 copy0 ic0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy0_2 copy0 ic0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopycas0_1 vote0 vcp copy0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopycas0_2 vote0 vcp copy0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput0_1 vote0 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput0_2 vote0 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollow0 w0 vote0 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,9 +16,7 @@ xfollow0 w0 vote0 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 * class 1
 xdiode1 ic1 ic1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy1_1 copy1 ic1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy1_2 copy1 ic1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopycas1_1 vote1 vcp copy1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopycas1_2 vote1 vcp copy1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput1_1 vote1 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput1_2 vote1 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollow1 w1 vote1 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,9 +24,7 @@ xfollow1 w1 vote1 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 * class 2
 xdiode2 ic2 ic2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy2_1 copy2 ic2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy2_2 copy2 ic2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopycas2_1 vote2 vcp copy2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopycas2_2 vote2 vcp copy2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput2_1 vote2 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput2_2 vote2 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollow2 w2 vote2 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,9 +32,7 @@ xfollow2 w2 vote2 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 * class 3
 xdiode3 ic3 ic3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy3_1 copy3 ic3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy3_2 copy3 ic3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopycas3_1 vote3 vcp copy3 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopycas3_2 vote3 vcp copy3 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput3_1 vote3 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinput3_2 vote3 common vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollow3 w3 vote3 common vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
