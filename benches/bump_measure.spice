@@ -5,8 +5,10 @@ set num_threads=1
 run
 let peak = vecmax(i(vmeasout))
 let level = 0.6065 * peak
-meas dc left when i(vmeasout)=$&level rise=1
-meas dc right when i(vmeasout)=$&level fall=1
+* crossings either side of the peak, so a peak at the sweep's edge fails a measure and voids the run
+meas dc summit max_at i(vmeasout)
+meas dc left when i(vmeasout)=$&level rise=last to=$&summit
+meas dc right when i(vmeasout)=$&level fall=1 from=$&summit
 let middle = (left + right) / 2
 meas dc input find i(vmeasin) at=$&middle
 meas dc out_v find v(iout) at=$&middle

@@ -13,4 +13,17 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(cls0) v(cls1) v(cls2) v(cls3)
+
+* lowest class node after power-up, the correlator headroom
+meas tran ic0_v min v(xdut.ic0) from=200u
+meas tran ic1_v min v(xdut.ic1) from=200u
+meas tran ic2_v min v(xdut.ic2) from=200u
+meas tran ic3_v min v(xdut.ic3) from=200u
+let lows = vector(4)
+let lows[0] = ic0_v
+let lows[1] = ic1_v
+let lows[2] = ic2_v
+let lows[3] = ic3_v
+let ic_min_v = vecmin(lows)
+print ic_min_v
 .endc

@@ -11,13 +11,6 @@ xbias vdd 0 iref s1 s2 vbp vcp vbn vcn bias
 rs1 s1 0 600k
 rs2 s2 0 600k
 
-* 20 nA input sink from two cascoded unit sinks
-xsink1 sinkc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink2 sinkc vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkcas1 sinkd vcn sinkc 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkcas2 sinkd vcn sinkc 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vmeasin iin sinkd 0
-
 * sensor buffer and template DAC outputs
 vsensor sensor 0 {vr}
 rsensor sensor vin 20k
@@ -34,16 +27,12 @@ cdacf vfw 0 1p
 
 xdut vdd 0 vin vr vw vfw iin iout vcp bump
 
-* next stage, a copy of a bump input diode
+* class sink and next stage
+.include benches/bump_fixture.spice
+xsink sinkd vbn vcn class_sink
+vmeasin iin sinkd 0
 vmeasout load iout 0
-xnext1 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext2 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext3 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext4 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext5 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext6 nextc load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnextcas1 load vcp nextc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnextcas2 load vcp nextc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext load vdd vcp next_stage
 
 .control
 set num_threads=1
@@ -60,6 +49,8 @@ let widths = vector(rows * columns)
 * one vin sweep for every grid point, 200 mV either side of the mean
 * the step is 10 mV because these sweeps need gmin stepping at almost every point under the signoff settings
 * a sample falls on the mean, and the 60.65 % level sits at the inflection, so the width is held to about 0.3 mV
+* the crossings are sought on either side of the peak, so a missed crossing or a peak at the sweep's edge
+* fails its measure, which voids the run rather than leaving a width from a stale or zero crossing
 let j = 0
 while j < rows
   let vrj = vrs[j]
@@ -78,13 +69,11 @@ while j < rows
     let vwk = vfw_v + dvwk
     alter vdacw dc = $&vwk
     dc vsensor $&lo $&hi 10m
-    let out = i(vmeasout)
-    let peak = vecmax(out)
+    let peak = vecmax(i(vmeasout))
     let level = 0.6065 * peak
-    let left = 0
-    let right = 0
-    meas dc left when i(vmeasout)=$&level rise=1
-    meas dc right when i(vmeasout)=$&level fall=1
+    meas dc summit max_at i(vmeasout)
+    meas dc left when i(vmeasout)=$&level rise=last to=$&summit
+    meas dc right when i(vmeasout)=$&level fall=1 from=$&summit
     let middle = (left + right) / 2
     meas dc input find i(vmeasin) at=$&middle
     let sig = (right - left) / 2 * 1000

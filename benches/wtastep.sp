@@ -18,20 +18,27 @@ cline1 cls1 0 5p
 cline2 cls2 0 5p
 cline3 cls3 0 5p
 
-* class currents stand for the bump array, 1 us edges, 20 fF of wire each
-* 60 us step: class 0 at 20 nA hands over to class 1 at 5 nA
-* 200 us step: winner 20 nA to 30 nA, others at 5 nA
-* 280, 470, 660 and 850 us steps: close calls of 1, 0.34, 0.81 and 1.36 nA near 9.5 nA
-* 1040 and 1280 us steps: near ties of 0.5 % and 1 % at 6 nA
-iclass0 ic0 0 pwl(0 0 1u 20n 60u 20n 61u 1n 160u 1n 161u 5n 240u 5n 241u 2n 660u 2n 661u 9.905n
-+ 810u 9.905n 811u 20n 850u 20n 851u 8.82n 1000u 8.82n 1001u 2n)
-iclass1 ic1 0 pwl(0 0 1u 2n 60u 2n 61u 5n 160u 5n 161u 20n 200u 20n 201u 30n 240u 30n 241u 20n
-+ 280u 20n 281u 9n 430u 9n 431u 2n 850u 2n 851u 10.18n 1000u 10.18n 1001u 20n 1040u 20n 1041u 5.985n
-+ 1240u 5.985n 1241u 2n)
-iclass2 ic2 0 pwl(0 0 1u 2n 160u 2n 161u 5n 240u 5n 241u 2n 280u 2n 281u 10n 430u 10n 431u 20n
-+ 470u 20n 471u 9.33n 620u 9.33n 621u 2n 1040u 2n 1041u 6.015n 1240u 6.015n 1241u 20n 1280u 20n 1281u 5.97n)
-iclass3 ic3 0 pwl(0 0 1u 2n 160u 2n 161u 5n 240u 5n 241u 2n 470u 2n 471u 9.67n 620u 9.67n 621u 20n
-+ 660u 20n 661u 9.095n 810u 9.095n 811u 2n 1280u 2n 1281u 6.03n)
+* class currents stand for the bump array, as fractions of the class peak, 1 us edges, 20 fF of wire each
+* the peak is the class current at its own class mean on the whole circuit with the extracted array, read through
+* a 0 V probe in each class line at tt (41.7 nA, 40.0 nA at ss_cold and 43.3 nA at ff_hot)
+* 60 us step: class 0 at the peak hands over to class 1 at 0.25
+* 200 us step: winner from the peak to 1.5 times the peak, others at 0.25
+* 280, 470, 660 and 850 us steps: close calls of 5, 1.7, 4.05 and 6.8 % of the peak about 0.475
+* 1040 and 1280 us steps: near ties of 0.5 % and 1 % at 0.3
+.param peak=41.7n
+iclass0 ic0 0 pwl(0 0 1u {peak} 60u {peak} 61u {0.05*peak} 160u {0.05*peak} 161u {0.25*peak} 240u {0.25*peak}
++ 241u {0.1*peak} 660u {0.1*peak} 661u {0.49525*peak} 810u {0.49525*peak} 811u {peak} 850u {peak} 851u {0.441*peak}
++ 1000u {0.441*peak} 1001u {0.1*peak})
+iclass1 ic1 0 pwl(0 0 1u {0.1*peak} 60u {0.1*peak} 61u {0.25*peak} 160u {0.25*peak} 161u {peak} 200u {peak}
++ 201u {1.5*peak} 240u {1.5*peak} 241u {peak} 280u {peak} 281u {0.45*peak} 430u {0.45*peak} 431u {0.1*peak}
++ 850u {0.1*peak} 851u {0.509*peak} 1000u {0.509*peak} 1001u {peak} 1040u {peak} 1041u {0.29925*peak}
++ 1240u {0.29925*peak} 1241u {0.1*peak})
+iclass2 ic2 0 pwl(0 0 1u {0.1*peak} 160u {0.1*peak} 161u {0.25*peak} 240u {0.25*peak} 241u {0.1*peak} 280u {0.1*peak}
++ 281u {0.5*peak} 430u {0.5*peak} 431u {peak} 470u {peak} 471u {0.4665*peak} 620u {0.4665*peak} 621u {0.1*peak}
++ 1040u {0.1*peak} 1041u {0.30075*peak} 1240u {0.30075*peak} 1241u {peak} 1280u {peak} 1281u {0.2985*peak})
+iclass3 ic3 0 pwl(0 0 1u {0.1*peak} 160u {0.1*peak} 161u {0.25*peak} 240u {0.25*peak} 241u {0.1*peak} 470u {0.1*peak}
++ 471u {0.4835*peak} 620u {0.4835*peak} 621u {peak} 660u {peak} 661u {0.45475*peak} 810u {0.45475*peak}
++ 811u {0.1*peak} 1280u {0.1*peak} 1281u {0.3015*peak})
 cwire0 ic0 0 20f
 cwire1 ic1 0 20f
 cwire2 ic2 0 20f
@@ -43,7 +50,7 @@ cwire3 ic3 0 20f
 set num_threads=1
 run
 
-* supply current with class 0 at 20 nA and the others at 2 nA
+* supply current with class 0 at the peak and the others at 0.1
 meas tran icore avg i(vcore) from=50u to=60u
 let wta_ua = -icore*1e6
 
@@ -77,14 +84,14 @@ if ic3max > ic_v_max
   let ic_v_max = ic3max
 end
 
-* winning follower drain to common node, at 20 nA and at 30 nA
+* winning follower drain to common node, at the peak and at 1.5 times the peak
 let drop0 = v(w0) - v(xwta.common)
 let drop1 = v(w1) - v(xwta.common)
-meas tran vds20 min drop0 from=50u to=60u
-meas tran vds30 min drop1 from=230u to=240u
-let t2_vds_mv = 1000*vds20
-if vds30 < vds20
-  let t2_vds_mv = 1000*vds30
+meas tran vds_peak min drop0 from=50u to=60u
+meas tran vds_high min drop1 from=230u to=240u
+let t2_vds_mv = 1000*vds_peak
+if vds_high < vds_peak
+  let t2_vds_mv = 1000*vds_high
 end
 
 * winner loop overshoot, common node and the winner's vote node

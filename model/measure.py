@@ -32,7 +32,10 @@ def read_waves(path):
 def read_windows(path):
     windows = json.loads(Path(path).read_text())["windows"]
     for window in windows:
-        if not (window["start"] < window["end"] and 0 <= window["expected"] < len(LINES)):
+        accepted = window.get("accepted", [window["expected"]])
+        if not (window["start"] < window["end"] and 0 <= window["expected"] < len(LINES)
+                and isinstance(accepted, list) and window["expected"] in accepted
+                and all(isinstance(k, int) and 0 <= k < len(LINES) for k in accepted)):
             raise ValueError(f"{path}: bad window {window}")
     return windows
 
@@ -62,16 +65,19 @@ def settled(levels, vdd, expected):
 
 
 def settling_time(time, lines, vdd, window):
-    """Time from the window's start until the expected one-hot output holds to its end; the window's length if it never does."""
+    """Time from the window's start until a one-hot output on an accepted line holds to its end, else the window's length.
+
+    The accepted lines default to the expected one.
+    """
     inside = (time >= window["start"]) & (time <= window["end"])
     t, levels = time[inside], lines[inside]
     length = window["end"] - window["start"]
     if len(t) < 2:
         raise ValueError(f"window at {window['start'] * 1e6:.1f} us holds too few samples")
-    good = settled(levels, vdd, window["expected"])
-    if not good[-1]:
+    final = [k for k in window.get("accepted", [window["expected"]]) if settled(levels[-1:], vdd, k)[0]]
+    if not final:
         return length
-    bad = np.nonzero(~good)[0]
+    bad = np.nonzero(~settled(levels, vdd, final[0]))[0]
     if len(bad) == 0:
         return 0.0
     return float(t[bad[-1] + 1] - window["start"])
@@ -120,12 +126,9 @@ def main(argv=None):
         times = [settling_time(time, lines, vdd, w) for w in windows]
         for index, (window, seconds) in enumerate(zip(windows, times)):
             print(f"step_{index}_us = {seconds * 1e6:.3f}")
-        for name, chosen in (("settle_us", True), ("tie_settle_us", False)):
-            picked = [i for i, w in enumerate(windows) if w.get("gating", True) == chosen]
-            if picked:
-                worst = max(picked, key=lambda i: times[i])
-                print(f"{name} = {times[worst] * 1e6:.3f}")
-                print(f"* slowest for {name}: {windows[worst]['what']}")
+        worst = int(np.argmax(times))
+        print(f"settle_us = {times[worst] * 1e6:.3f}")
+        print(f"* slowest: {windows[worst]['what']}")
     else:
         counts = count_high(time, lines, vdd, windows)
         print(f"lines_high_min = {min(counts)}")

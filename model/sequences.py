@@ -55,28 +55,36 @@ def margins(currents):
 
 
 def step_list(means, sigmas, set40):
-    """(start, end, what, gating) for every step of the settling bench."""
+    """(start, end, what, accepted) for every step of the settling bench; accepted lists the lines of a close pair, else None."""
     steps = []
     for a in range(CLASSES):
         for b in range(CLASSES):
             if a != b:
-                steps.append((means[a], means[b], f"mean {a} to mean {b}", True))
+                steps.append((means[a], means[b], f"mean {a} to mean {b}", None))
 
     currents = relative_currents(set40, means, sigmas)
     winner = currents.max(axis=1)
     lead = margins(currents)
     for index in np.argsort(winner, kind="stable")[:3]:
         far = int(np.argmax(np.linalg.norm(means - set40[index], axis=1)))
-        steps.append((means[far], set40[index], f"farthest mean {far} to low-current point {index}", True))
+        steps.append((means[far], set40[index], f"farthest mean {far} to low-current point {index}", None))
 
-    # close calls inside the class-height error can settle either way, so they are timed but do not gate
     contested = np.argsort(lead, kind="stable")
-    gating = [i for i in contested if lead[i] >= CLOSE_CALL_MARGIN][:3]
-    timed = [i for i in contested if lead[i] < CLOSE_CALL_MARGIN][:3]
-    for index, gates in [(i, True) for i in gating] + [(i, False) for i in timed]:
+    clear = [i for i in contested if lead[i] >= CLOSE_CALL_MARGIN][:3]
+    close = [i for i in contested if lead[i] < CLOSE_CALL_MARGIN][:3]
+    for index in clear:
         second = int(np.argsort(currents[index])[-2])
-        steps.append((means[second], set40[index], f"runner-up mean {second} to close call {index}, lead {100 * lead[index]:.0f} %",
-                      gates))
+        steps.append((means[second], set40[index], f"runner-up mean {second} to contested point {index}, lead {100 * lead[index]:.0f} %",
+                      None))
+
+    # a close pair inside the class-height error can resolve either way, so the step starts on a third class
+    # and must leave its line whichever of the pair wins
+    for index in close:
+        pair = [int(k) for k in np.argsort(-currents[index], kind="stable")[:2]]
+        others = [k for k in range(CLASSES) if k not in pair]
+        far = max(others, key=lambda k: np.linalg.norm(means[k] - set40[index]))
+        steps.append((means[far], set40[index], f"third mean {far} to close call {index} between {pair[0]} and {pair[1]}, "
+                      f"lead {100 * lead[index]:.0f} %", pair))
     return steps
 
 
@@ -113,8 +121,12 @@ def step(means, sigmas):
         holds += [STEP_PRESET, STEP_WINDOW]
     times, r1, r2, ends = schedule(np.array(points), holds)
     targets = classify(np.array([end for _, end, _, _ in steps]), means, sigmas)
-    windows = [{"start": ends[2 * i + 1] - STEP_WINDOW, "end": ends[2 * i + 1], "expected": int(k), "what": what, "gating": gating}
-               for i, ((_, _, what, gating), k) in enumerate(zip(steps, targets))]
+    windows = []
+    for i, ((_, _, what, accepted), k) in enumerate(zip(steps, targets)):
+        window = {"start": ends[2 * i + 1] - STEP_WINDOW, "end": ends[2 * i + 1], "expected": int(k), "what": what}
+        if accepted is not None:
+            window["accepted"] = accepted
+        windows.append(window)
     write("step", times, r1, r2, ends[-1], windows)
 
 

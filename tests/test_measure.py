@@ -84,23 +84,64 @@ def test_final_winner_and_its_time(tmp_path):
     assert measure.final_winner(time, lines, VDD, 20e-6)[0] == -1
 
 
-def test_step_main_keeps_close_calls_apart(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 400e-6, 4001)
+@pytest.mark.parametrize("winner", [1, 2])
+def test_close_pair_settles_on_either_line(winner):
+    time = np.linspace(0, 100e-6, 1001)
+    lines = one_hot(time, 41e-6, 0, winner)
+    for expected in (1, 2):
+        window = {"start": 10e-6, "end": 100e-6, "expected": expected, "accepted": [expected, 3 - expected]}
+        assert measure.settling_time(time, lines, VDD, window) == pytest.approx(31e-6, abs=0.2e-6)
+
+
+def test_close_pair_that_stays_on_the_start_line_is_the_window():
+    time = np.linspace(0, 100e-6, 1001)
     lines = one_hot(time, 0, 0, 0)
-    lines[:, 0] = 0
-    lines[time < 130e-6, 1] = VDD          # window 0 expects 1 but ends on 2
-    lines[time >= 130e-6, 2] = VDD         # window 1 expects 2, correct from its start
-    sequence = {"windows": [{"start": 100e-6, "end": 200e-6, "expected": 1, "what": "a", "gating": False},
-                            {"start": 300e-6, "end": 400e-6, "expected": 2, "what": "b", "gating": True}]}
+    window = {"start": 10e-6, "end": 100e-6, "expected": 1, "accepted": [1, 2]}
+    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
+
+
+def test_close_pair_ending_with_both_lines_high_is_the_window():
+    time = np.linspace(0, 100e-6, 1001)
+    lines = one_hot(time, 30e-6, 0, 1)
+    lines[time >= 70e-6, 2] = VDD
+    window = {"start": 10e-6, "end": 100e-6, "expected": 1, "accepted": [1, 2]}
+    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
+
+
+def test_hand_over_inside_a_close_pair_counts_from_the_last_line():
+    time = np.linspace(0, 100e-6, 1001)
+    lines = one_hot(time, 20e-6, 0, 1)
+    lines[time >= 55e-6, 1] = 0
+    lines[time >= 55e-6, 2] = VDD
+    window = {"start": 10e-6, "end": 100e-6, "expected": 1, "accepted": [1, 2]}
+    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(45e-6, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("close, plain, worst, slowest", [(145e-6, 320e-6, 45, "a"), (115e-6, 340e-6, 40, "b")])
+def test_step_main_gates_close_pairs_with_the_rest(tmp_path, monkeypatch, capsys, close, plain, worst, slowest):
+    time = np.linspace(0, 400e-6, 4001)
+    lines = one_hot(time, close, 1, 2)
+    lines[time >= plain, 2] = 0
+    lines[time >= plain, 3] = VDD
+    sequence = {"windows": [{"start": 100e-6, "end": 200e-6, "expected": 1, "accepted": [1, 2], "what": "a"},
+                            {"start": 300e-6, "end": 400e-6, "expected": 3, "what": "b"}]}
     monkeypatch.setattr(measure, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "step_seq.json").write_text(json.dumps(sequence))
     waves(tmp_path / "step.txt", time, lines)
     assert measure.main(["step", "--waves", str(tmp_path / "step.txt"), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
-    assert "\nsettle_us = 0.000" in out
-    assert "tie_settle_us = 100.000" in out
-    assert "step_0_us = 100.000" in out
+    assert f"\nsettle_us = {worst:.3f}" in out
+    assert f"* slowest: {slowest}" in out
+    assert "tie_settle_us" not in out
+
+
+@pytest.mark.parametrize("accepted", [[2], [1, 4], "12", [1.0, 2.0]])
+def test_garbled_close_pair_fails(tmp_path, accepted):
+    path = tmp_path / "step_seq.json"
+    path.write_text(json.dumps({"windows": [{"start": 0, "end": 1e-4, "expected": 1, "accepted": accepted, "what": "a"}]}))
+    with pytest.raises(ValueError):
+        measure.read_windows(path)
 
 
 def test_read_waves_round_trip(tmp_path):

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -12,33 +14,59 @@ def test_margins_are_the_lead_over_the_runner_up():
     assert sequences.margins(currents) == pytest.approx([0.5, 0.25])
 
 
+def point_index(points, end):
+    return int(np.nonzero(np.all(points == end, axis=1))[0][0])
+
+
 def test_step_list_covers_means_low_currents_and_close_calls():
     points = np.array([[0.30, 0.30], [0.31, 0.20], [0.20, 0.32], [0.35, 0.35], [0.21, 0.21], [0.45, 0.15], [0.15, 0.45],
                        [0.302, 0.2], [0.2, 0.303], [0.299, 0.4], [0.25, 0.25], [0.38, 0.38]])
     steps = sequences.step_list(MEANS, SIGMAS, points)
     assert len(steps) == 12 + 3 + 6
+    lead = sequences.margins(sequences.relative_currents(points, MEANS, SIGMAS))
+    contested, close = steps[15:18], steps[18:]
+    assert all(s[3] is None for s in contested)
+    for start, end, what, _ in contested:
+        assert lead[point_index(points, end)] >= sequences.CLOSE_CALL_MARGIN
+    # the close calls are the three smallest leads under the margin
+    under = sorted(v for v in lead if v < sequences.CLOSE_CALL_MARGIN)[:3]
+    got = sorted(lead[point_index(points, s[1])] for s in close)
+    assert got == pytest.approx(under)
+
+
+def test_close_calls_start_on_neither_class_of_their_pair():
+    points = np.array([[0.295, 0.2], [0.2, 0.2], [0.4, 0.4], [0.2, 0.4], [0.4, 0.2], [0.2, 0.297], [0.31, 0.305]])
     currents = sequences.relative_currents(points, MEANS, SIGMAS)
     lead = sequences.margins(currents)
-    close = steps[15:]
-    gating = [s for s in close if s[3]]
-    assert len(gating) == 3
-    for start, end, what, _ in gating:
-        index = int(np.nonzero(np.all(points == end, axis=1))[0][0])
-        assert lead[index] >= sequences.CLOSE_CALL_MARGIN
-    # the timed-only close calls are the three smallest leads under the margin
-    ungated = sorted(v for v in lead if v < sequences.CLOSE_CALL_MARGIN)[:3]
-    ends = [s[1] for s in close[3:]]
-    got = sorted(lead[int(np.nonzero(np.all(points == e, axis=1))[0][0])] for e in ends)
-    assert got == pytest.approx(ungated)
-
-
-def test_close_calls_start_at_the_runner_up_mean():
-    points = np.array([[0.295, 0.2], [0.2, 0.2], [0.4, 0.4], [0.2, 0.4], [0.4, 0.2]])
     steps = sequences.step_list(MEANS, SIGMAS, points)
-    assert [s[3] for s in steps[15:]] == [True, True, True, False]
-    start, end, what, gates = steps[-1]
+    close = [s for s in steps[15:] if lead[point_index(points, s[1])] < sequences.CLOSE_CALL_MARGIN]
+    assert len(close) == 3
+    for start, end, what, accepted in close:
+        index = point_index(points, end)
+        pair = set(np.argsort(currents[index])[-2:].tolist())
+        first = int(np.nonzero(np.all(MEANS == start, axis=1))[0][0])
+        assert first not in pair, what
+        assert set(accepted) == pair, what
+
+
+def test_close_call_starts_on_the_farthest_third_mean():
+    points = np.array([[0.295, 0.2], [0.2, 0.2], [0.4, 0.4], [0.2, 0.4], [0.4, 0.2]])
+    start, end, what, accepted = sequences.step_list(MEANS, SIGMAS, points)[-1]
     assert np.allclose(end, points[0])
-    assert np.allclose(start, MEANS[1])
+    assert accepted == [0, 1]
+    assert np.allclose(start, MEANS[3])
+
+
+def test_step_windows_carry_the_close_pair(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequences, "BENCHES", tmp_path)
+    means, sigmas = sequences.load_classifier()
+    sequences.step(means, sigmas)
+    windows = json.loads((tmp_path / "step_seq.json").read_text())["windows"]
+    paired = [w for w in windows if "accepted" in w]
+    assert len(paired) == 3
+    for window in paired:
+        assert len(window["accepted"]) == 2 and window["expected"] in window["accepted"]
+    assert all("gating" not in w for w in windows)
 
 
 def test_schedule_edges_and_ends():
