@@ -8,7 +8,7 @@ CORNER ?= tt
 TEMP ?=
 CELL ?= 0
 
-.PHONY: deps widthlaw train templates sequences plots classify bump pytest signoff templates-check test budget layout pex model datasheet
+.PHONY: deps widthlaw train templates sequences plots classify bump pytest signoff templates-check test budget crossings layout pex layout-png model datasheet
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -38,7 +38,7 @@ bump:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the committed width law, and so the templates, must match the bump that signoff just simulated
@@ -48,5 +48,30 @@ templates-check:
 test: pytest signoff templates-check
 	@echo "signoff/pending:"; cat signoff/pending
 
-budget layout pex model datasheet:
+# error budget per block at each corner, and each block's shortest testbench at the crossings of the ranges
+budget:
+	$(PYTHON) model/budget.py
+
+crossings:
+	$(PYTHON) model/crossings.py
+
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+# the drawn bump array, from the kit's Magic device generators into build/layout
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/bump_array.tcl < /dev/null > magic.log 2>&1; \
+		grep "^bump_array:" magic.log || { cat magic.log; exit 1; }
+
+# its sign-off: DRC, netgen LVS, extraction and the row on the array alone
+pex: layout
+	@$(SIGNOFF) run signoff/bump_array.toml -v > build/layout/signoff.log; status=$$?; \
+		grep -E "^(PASS|FAIL|ERROR|OPEN) +(drc|lvs|pex) |^ +(pass|fail|error) bump_array|^figures:|^SIGNOFF" build/layout/signoff.log; \
+		awk '/^(PASS|FAIL) +drc /{ran = 1} /^ +fail bump_array\//{sub(":", "", $$3); count[$$3] += $$4} \
+			END {if (ran) printf "drc markers: KLayout %d, Magic %d\n", count["KLayout"], count["Magic"]}' build/layout/signoff.log; \
+		echo "full log: build/layout/signoff.log"; exit $$status
+
+# doc/bump_array.png, drawn by layout/png.py from the built layout
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/bump_array.gds -rd png=doc/bump_array.png

@@ -9,5 +9,4 @@ xdrv0 vdd 0 w0 cls0 vbp vcp vbn vcn outdrv
 xdrv1 vdd 0 w1 cls1 vbp vcp vbn vcn outdrv
 xdrv2 vdd 0 w2 cls2 vbp vcp vbn vcn outdrv
 xdrv3 vdd 0 w3 cls3 vbp vcp vbn vcn outdrv
-cwire out 0 40f
 .ends array_load

@@ -17,10 +17,7 @@ xdrv1 vdd vss w1 cls1 vbp vcp vbn vcn outdrv
 xdrv2 vdd vss w2 cls2 vbp vcp vbn vcn outdrv
 xdrv3 vdd vss w3 cls3 vbp vcp vbn vcn outdrv
 
-* estimated wire loads
-* x1 and x2 run the length of the array, the rails reach every block
-cwire_x1 x1 vss 40f
-cwire_x2 x2 vss 40f
+* estimated wire loads between blocks, the array's own wiring comes from its extracted layout
 cwire_ic0 ic0 vss 15f
 cwire_ic1 ic1 vss 15f
 cwire_ic2 ic2 vss 15f
@@ -33,5 +30,4 @@ cwire_vbp vbp vss 30f
 cwire_vcp vcp vss 30f
 cwire_vbn vbn vss 30f
 cwire_vcn vcn vss 30f
-cwire_vfw vfw vss 20f
 .ends melva
