@@ -159,10 +159,110 @@ The doublet, the new pin, the output driver, the WTA gain, the added steps and t
      - The far points are the two corners of the sensor plane where the winner leads by most, and the row runs 10 samples at tt.
      - ``onehot``, CI time
 
+Reading of the landed circuit
+-----------------------------
+
+After the first landing the circuit was read block by block and its step waveforms were probed at tt. A fresh reviewer then read the requirements, the landed design and the plans for the corners, the layout and the model. R3-7 and R3-8 belong to the model and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - ``settle`` was 46.0 us at ss_cold and 42.7 us at tt against 50 us. The time is node capacitance over current along the chain (sensor and buffer, the second bump's input, the WTA class nodes, the WTA and the driver), not the WTA at the slow corner.
+     - high
+     - Each first-bump sink carries 40 nA rather than 20 nA. The WTA input mirror is gain 1 with a w=4 l=4 diode and one copy. The bump's NMOS loads and correlator units have a quarter of their gate area at a higher W/L, and the pair units are l=0.5 to hold the natural width at the higher current.
+     - ``settle`` at every corner on the extracted array, ``power_tt``, ``bump_offset``, ``make budget``
+   * - R3-2
+     - Close calls under a 25 % lead started from the runner-up's mean, and the two 1 % steps kept the runner-up's line high at every corner, so timing them on whichever line wins would read 0 us.
+     - high
+     - Those steps start from the mean of a third class and are timed to a settled one-hot output on either line of the pair. Every step gates ``settle``.
+     - ``settle``, a sequence test that rejects a close call starting on either class of its pair, measurement tests
+   * - R3-3
+     - ``widthlaw`` preset its crossings to 0, so a missed crossing gave a wrong width with no error.
+     - medium
+     - The peak position is found first and each crossing is looked for on its own side of it, with no preset. A missed crossing or a peak at the sweep's edge fails a measure that later lines use, which voids the run.
+     - ``widthlaw``, ``bump``, the measurement test of a peak at the sweep's edge
+   * - R3-4
+     - ``widthlaw`` and ``bump`` loaded the bump with six w=2 l=8 units, not the next stage's w=1 l=4 input diode.
+     - low
+     - One include holds the array's 40 nA class sink and the next bump's input diode, and both testbenches use it.
+     - ``widthlaw``, ``bump``
+   * - R3-5
+     - The buffer follows 2.3 to 2.6 mV high at 150 mV at every corner, which shifts every template at the low end by the same amount.
+     - medium
+     - Kept. An lvt mirror that lowers the diode-side drain voltage made the error larger (3.4 mV at tt), so the error is shown in ``make budget`` instead, as its cost in float agreement over the 2,000-point set.
+     - ``make budget`` (follower error and its agreement)
+   * - R3-6
+     - The speed-up lowers the class nodes by about 22 mV per doubling of current, and only a stretch row from an ideal-source testbench watched them.
+     - medium
+     - Binding project row ``class_node_headroom`` on the lowest class node in ``step`` at every corner, at least 0.2 V, which is the correlator's measured saturation edge (at most 0.15 V) plus 50 mV. ``wtastep`` drives fractions of the measured class peak.
+     - ``class_node_headroom``, ``correlator_edge``, ``wtastep``
+   * - R3-7
+     - Halving one class height costs only 3 to 6 points of model agreement and would not be caught by the 92 % row.
+     - medium
+     - The second circuit fault is chosen with the model, at least 5 points below the bar.
+     - ``faults`` (open with the model)
+   * - R3-8
+     - Eight cell sweeps and eight offset ramps a seed would take about half an hour a corner in the model testbench.
+     - medium
+     - Two ramps a seed with every class line loaded, pooled offsets, about 8 minutes a corner.
+     - ``model`` (open with the model)
+
+Review of the speed changes
+---------------------------
+
+The array current, the gain-1 mirror, the new close-call steps, the headroom row, the testbench loads and the extracted array were reviewed before the work on them was kept. The reviewer read only the requirements and the changed plan and ran small single-threaded ngspice decks of its own on the kit's models, with bias rails of its own choosing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R4-1
+     - At an exact tie the core bias splits evenly, each w carries about 34 nA against the 41 to 45 nA turnover of the output driver, and no line goes high. A lead under about 0.5 % resolves in more than 30 us, and mismatch can put a 1 % lead of the float classifier inside that band.
+     - high
+     - None yet. Both 1 % close calls of the 40-point set settle on a line of their pair within the settling row at every corner on the nominal circuit. A tie-break by positive feedback was measured by the reviewer to hold a winner by up to 21 % at 10 nA, which would cost agreement on the class-changing order of ``agree40``, so it was not added. The model will count points that fall in the dead band.
+     - ``settle``, ``wtastep`` (near ties), ``model_agreement`` (open)
+   * - R4-2
+     - A w=4 l=2 gain-1 mirror gives 5.2 % class-height sigma at tt and 5.6 % at ss_cold, against the 5 % target.
+     - medium
+     - Diode and copy are w=4 l=4, about 4 % at ss_cold. The step time barely changed (25.6 to 25.7 us at ss_cold on the schematic).
+     - ``make budget`` (class height), ``settle``
+   * - R4-3
+     - ``agree40`` at tt sits exactly at its 95 % limit, and the templates had not been regenerated for the new bump.
+     - medium
+     - The width law and templates were regenerated for the final bump, and ``agree40`` was run on the extracted array.
+     - ``agreement_tt``, ``agreement_corners``
+   * - R4-4
+     - The second bump of a class drives the WTA diode, not a bump input diode, in the real circuit.
+     - low
+     - None. The correlator's output conductance turns the 50 mV difference in drain voltage into about 0.25 % of gain, and the extracted array's own testbench ``array_cell`` drives the WTA and its drivers.
+     - ``class_gain`` in the bump array's configuration
+   * - R4-5
+     - The plan's power table and class-node level were out of date.
+     - low
+     - Restated from the ``power`` and ``step`` runs in the README.
+     - ``power_tt``, ``class_node_headroom``
+   * - R4-6
+     - No maximum time step is fixed for the long runs, and at 20 ns three corners of ``agree40`` would take about 45 minutes.
+     - low
+     - The system testbenches give a 0.5 us step to ``.tran``, which ngspice also takes as the largest time step, and the CI time of the whole sign-off is recorded at each landing.
+     - CI wall time
+
 Status as landed
 ----------------
 
-The covering runs below are from one ``signoff run signoff/melva.toml`` on the schematic of every block, at tt, ss_cold and ff_hot. The bump array is not drawn and the model is not built, so the cases that name them are open on the pending list.
+The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics, and from ``signoff run signoff/bump_array.toml``. The model is not built, so the cases that name it are open on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -171,34 +271,40 @@ The covering runs below are from one ``signoff run signoff/melva.toml`` on the s
    * - Case
      - Result
    * - DR-1
-     - ``agree40`` 95 % and ``step`` 46.0 us at ss_cold; the class nodes sit at 0.61 V or more at every corner (``wtastep``).
+     - ``agree40`` 95 % and ``step`` 30.4 us at ss_cold. The class nodes sit at 0.59 V or more at every corner (``step``, class_node_headroom row).
    * - DR-2
      - iref_headroom met, 0.61 V at ss_cold.
    * - DR-3, DR-6
-     - Natural width 50.6 mV and widest width 92.1 mV at tt; ``bump_offset`` 2.41 mV sigma over 30 samples at tt, on the schematic. The mapping test refuses templates outside the measured range.
+     - Natural width 51.3 mV and widest width 90.5 mV at tt. ``bump_offset`` 3.22 mV sigma over 30 samples at tt on the extracted array. The mapping test refuses templates outside the measured range.
    * - DR-4
-     - Peak gain 0.986 to 1.031 over the legal ranges at every corner, spread 0.026 %.
+     - Peak gain 0.997 to 1.038 over the legal ranges at every corner, spread 0.017 %.
    * - DR-5
-     - Trained widths 57.1 to 68.3 mV inside 55.7 to 82.9 mV; float accuracy 72.7 %.
-   * - DR-7, S-2, R2-1
-     - ``settle`` met at every corner (worst 46.0 us at ss_cold). The two closest calls (1 % lead) do not settle on the float class within 100 us at any corner and are reported as tie_settle_us.
+     - Trained widths 57.1 to 68.3 mV inside 56.5 to 81.4 mV. Float accuracy 72.7 %.
+   * - DR-7, S-2, R2-1, R3-2
+     - ``settle`` met at every corner (30.4 us at ss_cold, 27.6 us at tt, 24.9 us at ff_hot), with every step gating, the close calls included.
    * - DR-8
-     - wta_overshoot 0.55 % at most.
-   * - DR-9, R2-7
+     - wta_overshoot 7.0 % at most.
+   * - DR-9, R2-7, R3-7, R3-8
      - Open: the model is not built.
    * - S-1, R2-3
-     - One line high at every held point in 10 mismatch samples at tt (``onehot``); no time with two lines high in the near ties at any corner (``wtastep``).
+     - One line high at every held point in 10 mismatch samples at tt (``onehot``). No time with two lines high in the near ties at any corner (``wtastep``).
    * - S-3, R2-9
-     - vfw = 1.28 V from the template source; the width law at ss_cold and ff_hot spans 48.6 to 55.2 mV natural and 91.8 to 93.9 mV widest.
+     - vfw = 1.28 V from the template source. The width law spans 49.5 to 55.6 mV natural and 89.9 to 92.9 mV widest over the corners.
    * - R2-2
-     - The core has no clamp. Its cascoded copies keep the vote nodes light, and the 1.36 nA close call resolves in 9.7 us at ss_cold (wta_close_call row).
+     - The core has no clamp. The close call of 6.8 % of the class peak resolves in 7.2 us at ss_cold (wta_close_call row).
    * - R2-4
-     - lvt w diode; 636 mV of drain voltage at ss_cold (wta_headroom row).
-   * - R2-5, R2-10
-     - Gain 2; 4.02 uW in all at tt.
+     - lvt w diode, 635 mV of drain voltage at ss_cold (wta_headroom row).
+   * - R2-5, R2-10, R3-1
+     - Gain 1 with a 40 nA class peak, 4.53 uW in all at tt.
    * - R2-8
-     - Grouping in the netlist as described; the common-centroid layout is open with the bump array.
+     - Each doublet well is drawn in common centroid with dummies, and the array passes DRC and LVS in its own configuration.
    * - R2-6
-     - The half tails were later made smaller for speed (about 3 % sigma each); the offset row still holds at 2.41 mV.
+     - The half tails match to about 3 % sigma each. The offset row holds at 3.22 mV.
    * - R2-11
      - Far points are the two clearest corners of the plane.
+   * - R3-3, R3-4, R3-5, R3-6
+     - As in their rows above. ``make budget`` shows the follower error's cost, 0.7 to 0.8 % of float agreement.
+   * - R4-1
+     - Open as stated above.
+   * - R4-2
+     - Class height from the WTA mirror and core 3.0 to 3.4 % sigma (``make budget``).

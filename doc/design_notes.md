@@ -12,7 +12,7 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 ## Buffer
 
-**Follower error of +2.2 to +2.7 mV at 150 mV (open).** At the low end of the input range the output sits 2.2 to 2.7 mV above the input (``pm`` bench, every corner, DC loop gain about 37 dB); at 450 mV the error is under 0.5 mV. The cause is the NMOS mirror's drain-voltage mismatch, with the output near 0.15 V against about 0.5 V on the diode side. Longer pair or mirror devices did not help, because drain conductance in weak inversion barely falls with L in this model. It enters the offset row as a systematic shift.
+**Follower error of +2.3 to +2.6 mV at 150 mV.** At the low end of the input range the output sits 2.3 to 2.6 mV above the input (``budget_buffer``, every corner, schematic), and at 450 mV the error is under 0.6 mV. The NMOS mirror's drain voltages differ by about 0.35 V there, with the output near 0.15 V and the diode near 0.5 V. Longer pair or mirror devices did not help, because drain conductance in weak inversion barely falls with L in this model. An lvt mirror, which lowers the diode side, made the error larger (3.4 mV at tt, 3.8 mV at ss_cold). The error is kept, and ``make budget`` shows its cost in float agreement over the 2,000-point set.
 
 ## Bump
 
@@ -22,6 +22,10 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **Slow settling through the second bump's input.** With w = 2, l = 8 um units in the input diode and half tails, steps onto low-current points took up to 47.6 us at tt (``step``), because the second bump's input node settles on the first bump's output current, which can be about a nA. Units of w = 1, l = 4 um, a quarter of the gate area at the same W/L, brought the worst step to 42.7 us at tt and 46.0 us at ss_cold. The half tails now match to about 3 % sigma rather than 1.4 %, which the offset row absorbs (2.41 mV sigma at tt, 30 samples).
 
+**Close calls set by the second bump's loads.** Once close calls started from a third class, the slowest step became the 1 % close call at 43.4 us at ss_cold (``step``, schematic). A probe showed the second bump's load node moving from 0.37 to 0.50 V between 10 and 30 us after the step, because the NMOS load and four correlator units on that node hold about 140 um2 of gate and carry a share of a class current that starts near zero. Load and correlator units of a quarter of the area brought the step to 25.7 us at ss_cold on the schematic. With the final pair and correlator sizes below, ``settle`` is 30.4 us at ss_cold on the extracted array, and the bump offset rose from 2.41 to 3.22 mV sigma (``offset``, tt, 30 samples).
+
+**Natural width of 53.4 mV at 40 nA.** Doubling the input current widened the natural bump from 50.6 to 53.4 mV (``widthlaw``, tt), and the training recipe then needed widths of at least 58.7 mV, above the narrowest trained width of 57.1 mV. Loads and correlators of four times the W/L at the same area took back only 0.5 mV, so the change is in the pair. Pair units of l = 0.5 um at the same width narrowed it to 51.3 mV, and the correlator units went to l = 3 um (k = 1.67) to bring the peak gain back to about 1.0.
+
 **Missed crossings near the range ends.** With vr = 0.2 V at the widest vw, the left 60.65 % point fell below 150 mV and the first ``bump`` testbench lost it. The sweep now runs from 0 to 0.6 V.
 
 **Floor read too close to the peak.** The first ``bump`` testbench read the floor at the end of the sensor range, 150 mV from a mean of 300 mV, and found 8.7 to 9.8 %, which is the bump's own tail rather than leakage. The floor is now read 300 mV from the mean, where it is 0.23 % at tt and 0.47 % at ff_hot. A class cell far from its template multiplies two such tails.
@@ -30,7 +34,11 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **Two lines high in near ties.** The first output driver used uncascoded w = 2, l = 2 um lvt copies of the w diode. Their drains sat near 1.3 V against a diode at 0.2 to 0.4 V, so drain-induced barrier lowering raised the copy by about 45 % at ff_hot and the line turned over at 24 to 32 nA, below half the 70 nA core bias. A 1 % tie then held two lines high for 12.8 us at tt. The copies are now cascoded on vcp and l = 4 um, with eight diodes to four copies, which moved the turnover to 41 to 45 nA and brought the time with two lines high to zero (``wtastep``, every corner).
 
-**Class-node level outside 0.6 to 0.9 V at tt and ff_hot (open).** The PMOS input diodes hold ic at 0.61 to 0.79 V at ss_cold but at 0.85 to 1.04 V at tt and 1.13 to 1.32 V at ff_hot (``wtastep``). A diode referred to vdd follows the 0.36 V supply spread and the threshold spread. Only the lower bound matters for the correlator, which stays saturated down to about 0.56 V, so no change was made.
+**Class-node level outside 0.6 to 0.9 V at tt and ff_hot.** The PMOS input diodes hold ic at 0.59 to 0.64 V at ss_cold but near 0.83 V at tt and 1.1 V at ff_hot, because a diode referred to vdd follows the supply and threshold spread. Only the lower bound matters. The second bump's correlator leaves saturation at 0.14 to 0.15 V (``corr_edge``, every corner), not near 0.56 V as first estimated, so the project row ``class_node_headroom`` bounds the lowest class node in ``step`` at 0.2 V.
+
+**Settling held by only 8 %.** ``settle`` was 46.0 us at ss_cold. Each node of the chain settles as its capacitance over its current, so the first-bump sink was doubled to 40 nA, with four cascoded unit sinks, and the WTA mirror went to gain 1 so that the copy stays under two thirds of the 70 nA core bias. The worst step fell to 26.7 us at ss_cold (``step``, schematic). Power rose from 4.02 to 4.51 uW at tt (``power``).
+
+**Gain-1 mirror at w=4 l=2 missed the class-height target.** The first gain-1 mirror used w=4 l=2 units to keep the class node light. Its class-height sigma is 5.2 % at tt and 5.6 % at ss_cold against 5 %, from 400 seeded mismatch runs of the mirror alone on the review's own decks. w=4 l=4 units bring it to about 4 % at ss_cold there, and cost 0.1 us of settling (``step``, ss_cold, schematic).
 
 ## Testbenches
 
@@ -39,3 +47,23 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 **Power-up takes about 110 us.** The bias needs 30 to 40 us to start, and the first winner appears about 110 us after the supply ramp, with all four lines briefly high at power-up. The system testbenches hold their first point 200 us before any measurement, and ``classify`` steps the sensors at 200 us.
 
 **Control-section vectors from dot measures.** ``power`` first computed its figure in the control section from ``.meas`` results, which ngspice does not keep as vectors there, so the run failed. The figure is now a ``.meas`` param of the four window averages.
+
+**Close calls could not fail the settling row.** The close-call steps started from the runner-up's mean, and on the 1 % close calls the runner-up's line simply stayed high, so the step would read 0 us on either line. Those steps now start from a third class's mean and are timed to a one-hot output on either line of the pair.
+
+**A peak at the sweep's edge gave a wrong width.** ``widthlaw`` and ``bump`` preset their crossings to 0. A plainly missed crossing already voided the run, but a peak at the sweep's edge with crossings elsewhere gave a wrong width without error. The peak position is now found first and each crossing is searched on its own side of it.
+
+## Bump array layout
+
+**Straps crossed in shared channels.** Straps that entered a routing channel from both sides crossed, which the script's own net check reported (a vss strap meeting load_in). Every channel now takes straps from one side only, with rows flipped where needed.
+
+**Columns overlapped.** The second column of classes was placed before the bump's local spines were counted, and LVS reported vw0 shorted to vw4. The column pitch is now taken from the drawn bump cell.
+
+**Third-metal spines below minimum area.** Spines that served a single track broke rule m3.6 (16 KLayout and 48 Magic markers). Every spine now runs 0.3 um past its last track.
+
+**DC sweeps of the extracted array fell back to gmin stepping.** Under signoff's simulator settings every point of a DC sweep of the extracted array needed gmin stepping, about 4 minutes a corner. The array's own testbench ramps the sensor slowly up and back down instead, and averages the two directions, because the correlator gates lag the ramp by about 3 us (2.9 mV each way).
+
+## Error budget
+
+**Width testbench fed the old input current.** One ``make budget`` run measured the widest template at 63.9 mV rather than 68.3 mV, because its width testbench still fed the bump 20 nA after the array had moved to 40 nA. It now takes the class sink and the next stage from the include that ``widthlaw`` and ``bump`` share.
+
+**One class height 21 % high in a seeded sample (open).** In ``budget_height`` on the extracted array, one of the six seeded samples moved a single class height by +21 %, against a sigma of about 5 % over the rest. The cause is not known yet. The model's seeded whole-circuit runs will show whether it recurs.
