@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from budget import FAILED, BudgetError, corner_table, describe_netlists, parse_header, parse_matching  # noqa: E402
+from budget import FAILED, BudgetError, corner_table, describe_netlists, read_run  # noqa: E402
 from rbf import EXCITATION, ROOT, classify, load_classifier  # noqa: E402
 from user import start_point  # noqa: E402
 
@@ -98,19 +98,12 @@ def judge(outcome, said, folder, names, expected):
     if len(runs) != 1:
         outcome.problem = f"{len(runs)} run folders where one was expected"
         return
-    run = runs[0]
-    outcome.carried = parse_header((run / "run.sp").read_text(errors="replace"))
+    run = read_run(runs[0], names)
+    outcome.carried = (run.process, run.vdd, run.temp)
     if outcome.carried[0] != expected[0] or any(abs(a - b) > 1e-6 for a, b in zip(outcome.carried[1:], expected[1:])):
         outcome.problem = f"ran at {label(outcome.carried)}, not {label(expected)}"
         return
-    text = (run / "run.log").read_text(errors="replace")
-    if (run / "post.log").is_file():
-        text += "\n" + (run / "post.log").read_text(errors="replace")
-    pattern = "|".join(re.escape(name) for name in names)
-    outcome.figures = parse_matching(text, pattern)
-    missing = [name for name in names if name not in outcome.figures]
-    if missing:
-        outcome.problem = f"{', '.join(missing)} not printed"
+    outcome.figures = run.figures
     outcome.rows = parse_rows(said)
     outcome.netlist = describe_netlists(folder.parent.parent)
 
