@@ -18,7 +18,8 @@ vdacf vfw 0 {vfw}
 
 * input current from a class sink, the first bump's output at its peak
 .include benches/bump_fixture.spice
-xsink iin vbn vcn class_sink
+xsink sinkin vbn vcn class_sink
+vmeasin iin sinkin 0
 xdut vdd 0 vin vr vw vfw iin iout vcp bump
 
 * class node held by the sweep in place of the wta input diode
@@ -37,7 +38,9 @@ meas dc i_high find i(vmeasout) at=1.0
 let line = i_low + (v(class) - 0.5) * (i_high - i_low) / 0.5
 let ratio = iout / line
 meas dc edge_v when ratio=0.99 rise=last
+meas dc i_in find i(vmeasin) at=1.0
 let class_na = i_high * 1e9
-print edge_v class_na
+let peak_gain = i_high / i_in
+print edge_v class_na peak_gain
 .endc
 .end
