@@ -55,8 +55,20 @@ budget:
 crossings:
 	$(PYTHON) model/crossings.py
 
-model datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+# the model bench at one corner (tt, ss or ff), for example MODEL_OPTIONS="--seeds 200 --jobs 6" or "--plane 301"
+MODEL_OPTIONS ?=
+MODEL_CORNER = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
+
+model: layout
+	@mkdir -p build/model
+	@$(SIGNOFF) sim signoff/melva.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER) \
+		-D model_options="$(MODEL_OPTIONS)" > build/model/$(MODEL_CORNER).log 2>&1; status=$$?; \
+		grep -h "" build/model/$(MODEL_CORNER)/spec/model/*/command.log 2>/dev/null; \
+		cat build/model/$(MODEL_CORNER).log; exit $$status
+
+# doc/datasheet.md's generated part and its plots, from the last whole signoff run of melva
+datasheet:
+	$(PYTHON) model/datasheet.py
 
 # the drawn bump array, from the kit's Magic device generators into build/layout
 layout:

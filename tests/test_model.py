@@ -1,0 +1,137 @@
+import json
+
+import numpy as np
+import pytest
+
+from melva_model import Cell, FitError, Klass, doublet, fit_class, fit_error_pct, fit_offsets, model_from_dict
+from model_bench import AGREEMENT_SEED, FAILED, SET2000, BenchError, compose, printed, read_table
+from rbf import CASES, load_points
+
+MODEL_CASE = CASES / "model_tt.json"
+
+TRUE = Klass(Cell(0.004, 0.030, 0.036), Cell(-0.003, 0.012, 0.034), 40e-9, 0.5e-9, 0.2e-9)
+PINS = (0.25, 0.37)
+
+
+def sweeps(klass, held=0.3):
+    """An x1 sweep with the second bump's pin on the held sensor, then the same for x2."""
+    grid = np.linspace(0.16, 0.44, 301)
+    flat = np.full_like(grid, held)
+    v1 = np.concatenate([grid, flat])
+    v2 = np.concatenate([flat, grid])
+    vr1 = np.concatenate([np.full_like(grid, PINS[0]), flat])
+    vr2 = np.concatenate([flat, np.full_like(grid, PINS[1])])
+    return v1, v2, vr1, vr2, klass.current(v1, v2, vr1, vr2)
+
+
+def test_doublet_peaks_at_one_on_its_centre():
+    v = np.linspace(-0.2, 0.2, 4001)
+    shape = doublet(v, 0.01, 0.03, 0.036)
+    assert shape.max() == pytest.approx(1.0, abs=1e-9)
+    assert v[np.argmax(shape)] == pytest.approx(0.01, abs=1e-4)
+
+
+def test_doublet_without_split_is_the_single_pair_bump():
+    # 4 p (1 - p) with one logistic is sech^2(v / 2 slope), half height at 2 slope acosh(sqrt 2)
+    slope = 0.036
+    half = 2 * slope * np.arccosh(np.sqrt(2))
+    assert doublet(half, 0.0, 0.0, slope) == pytest.approx(0.5, abs=1e-12)
+    assert doublet(half, 0.0, 0.0, 2 * slope) > 0.8
+    assert doublet(half, 0.0, 0.0, slope / 2) < 0.15
+
+
+def test_split_flattens_the_top_and_widens():
+    v = np.linspace(-0.2, 0.2, 4001)
+    narrow, wide = doublet(v, 0, 0.0, 0.036), doublet(v, 0, 0.04, 0.036)
+    assert np.sum(wide > 0.5) > 1.15 * np.sum(narrow > 0.5)
+    assert doublet(0.02, 0, 0.04, 0.036) > doublet(0.02, 0, 0.0, 0.036)
+
+
+def test_class_fit_returns_known_parameters():
+    fitted = fit_class(*sweeps(TRUE), guess_height=35e-9)
+    assert fitted.height == pytest.approx(TRUE.height, rel=1e-3)
+    for got, want in ((fitted.first, TRUE.first), (fitted.second, TRUE.second)):
+        assert got.offset == pytest.approx(want.offset, abs=1e-5)
+        assert got.slope == pytest.approx(want.slope, rel=1e-2)
+        assert got.split == pytest.approx(want.split, abs=5e-4)
+    assert fitted.passed == pytest.approx(TRUE.passed, abs=2e-12)
+    assert fitted.floor == pytest.approx(TRUE.floor, abs=2e-12)
+    assert fit_error_pct(fitted, *sweeps(TRUE)) < 0.05
+
+
+@pytest.mark.parametrize("wrong", [
+    Klass(Cell(-0.004, 0.030, 0.036), TRUE.second, TRUE.height, TRUE.passed, TRUE.floor),
+    Klass(Cell(0.004, 0.030, 0.072), TRUE.second, TRUE.height, TRUE.passed, TRUE.floor),
+    Klass(TRUE.first, Cell(-0.003, 0.024, 0.034), TRUE.height, TRUE.passed, TRUE.floor),
+])
+def test_a_wrong_sign_or_doubled_width_is_seen_as_a_fit_error(wrong):
+    assert fit_error_pct(wrong, *sweeps(TRUE)) > 1.0
+
+
+def test_seeded_offsets_are_read_with_their_sign():
+    moved = Klass(Cell(0.004 + 0.003, 0.030, 0.036), Cell(-0.003 - 0.002, 0.012, 0.034), 1.05 * TRUE.height,
+                  TRUE.passed, TRUE.floor)
+    height, first, second = fit_offsets(TRUE, *sweeps(moved))
+    assert height / TRUE.height == pytest.approx(1.05, rel=1e-4)
+    assert first == pytest.approx(0.003, abs=2e-5)
+    assert second == pytest.approx(-0.002, abs=2e-5)
+
+
+def test_a_fit_on_bad_samples_fails():
+    v1, v2, vr1, vr2, current = sweeps(TRUE)
+    current = current.copy()
+    current[5] = np.nan
+    with pytest.raises(FitError):
+        fit_class(v1, v2, vr1, vr2, current, guess_height=35e-9)
+    with pytest.raises(FitError):
+        fit_class(v1[:6], v2[:6], vr1[:6], vr2[:6], current[:6], guess_height=35e-9)
+
+
+def test_missing_or_garbled_sweep_output_fails(tmp_path):
+    names = ["v(s1)", "i(vmeas0)"]
+    with pytest.raises(BenchError):
+        read_table(tmp_path / "absent.txt", names)
+    good = "time v(s1) i(vmeas0)\n" + "".join(f"{t}e-6 0.3 -4e-8\n" for t in range(20))
+    path = tmp_path / "sweep.txt"
+    path.write_text(good)
+    assert len(read_table(path, names)["time"]) == 20
+    for garbled in (good.replace("v(s1)", "v(s9)"), good + "21e-6 0.3\n", good.replace("0.3 -4e-8\n", "0.3 nan\n", 1),
+                    good.replace("5e-6 0.3", "5e-6 x.3"), "", good.splitlines()[0] + "\n"):
+        path.write_text(garbled)
+        with pytest.raises(BenchError):
+            read_table(path, names)
+
+
+def test_printed_figure_must_appear_exactly_once(tmp_path):
+    assert printed("balance01_pct = -1.25\n", "balance01_pct", tmp_path) == -1.25
+    for text in ("", "balance01_pct = \n", "balance01_pct = 1\nbalance01_pct = 2\n"):
+        with pytest.raises(BenchError):
+            printed(text, "balance01_pct", tmp_path)
+
+
+def test_ngspice_errors_are_recognised():
+    assert FAILED.search("Error: unknown subckt: xtemplates\n")
+    assert FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-5\n")
+    assert not FAILED.search("Note: Starting dynamic gmin stepping\nvn_mv = 1.4e-01\n")
+
+
+def test_the_excitation_slip_is_predicted_below_the_agreement_bar():
+    # fitted to the tt model bench run; 44 of the 50 excitation units leave x2 at 44/50 of its reading
+    data = json.loads(MODEL_CASE.read_text())
+    model = model_from_dict(data["model"])
+    points, _, float_classes = load_points(SET2000)
+    healthy = model.agreement_pct(points, float_classes, AGREEMENT_SEED)
+    model.spread.excitation = model.spread.excitation * np.array([1.0, 44 / 50])
+    slipped = model.agreement_pct(points, float_classes, AGREEMENT_SEED)
+    assert healthy >= 92
+    assert slipped <= 92 - 5
+
+
+def test_a_seeded_deck_sets_its_seed_ahead_of_the_header(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include ip/bias.spice\nr1 a 0 1k\n.end\n")
+    text = compose("seeded", "/run/header.spice", "/run/cells.spice", deck, seed=103).splitlines()
+    assert text.index(".option seed=103") < text.index(".include /run/header.spice") < text.index(".param MC_MM_SWITCH=1")
+    assert ".include ip/bias.spice" not in text and text.count(".end") == 1
+    nominal = compose("nominal", "/run/header.spice", "/run/cells.spice", deck)
+    assert "seed" not in nominal and "MC_MM_SWITCH" not in nominal
