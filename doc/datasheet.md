@@ -1,0 +1,194 @@
+# MELVA datasheet
+
+MELVA is a two-sensor analog classifier front end on SKY130. It excites two resistive sensors, compares the pair of sensor voltages with four trained classes and raises exactly one of four class lines, the line of the class that fits best. Each class is a Gaussian radial basis function of the two sensor voltages, built as the product of two bump circuits that run in weak inversion. The mean and the width of every bump are set by analog template pins, so a new classifier is loaded by changing voltages, not by a new layout.
+
+## Function
+
+```
+               iref
+                │
+              bias ──── 0.5 uA ──► s1 ──► buffer ──► x1 ──┐      vr0..vr7, vw0..vw7, vfw
+                │ ───── 0.5 uA ──► s2 ──► buffer ──► x2 ──┤               │
+                │                                         ▼               ▼
+                └── rails ───────────────────────► bump array: class cells 0 to 3, two bumps each
+                                                          │ ic0..ic3, class currents
+                                                          ▼
+                                      winner-take-all ──► line drivers ──► cls0..cls3
+```
+
+The bias block mirrors the 0.5 uA reference into both sensor pins, so each sensor node sits at 0.5 uA times its resistance, and it sets the rails of every other block. A unity-gain buffer copies each sensor node to the array (x1, x2), so the array does not load the sensor.
+
+The bump array holds four class cells of two bumps each. The first bump of a class compares x1 with its mean pin and the second compares x2 with its own, and the first bump's output current is the second bump's input current, so the class current is the product of the two bump shapes. A bump is a doublet of differential pairs whose wells sit at vw and at the shared fixed well vfw, and its width follows vw minus vfw through the body effect. Bump cell numbers follow cell = 2 × class + sensor, so cells 0, 2, 4 and 6 read sensor 1 and cells 1, 3, 5 and 7 read sensor 2. Each first bump is fed 40 nA, which is the class current at both peaks.
+
+The winner-take-all mirrors the four class currents into a Lazzaro core and passes the whole core bias to the largest. Each line driver compares its share of that bias with a fixed threshold and drives its class line to vdd or vss. With a clear winner exactly one line is high.
+
+The model in `model/melva_model.py` describes a class current as I = H g1 g2 + P g2 + F, where g1 and g2 are the doublet shapes of the two bumps (each 1 at its peak), H is the class height, P the first bump's floor passed on by the second, and F the floor on the class node (leakage and what the doublet leaves of the far tails). Its parameters are fitted per class and corner to whole-circuit transistor sweeps, its mismatch to seeded runs of the same circuit, and its noise to a `.noise` run of the buffer.
+
+## Pins
+
+The ports are those of `.subckt melva` in the top-level netlist.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | Supply, 1.62 to 1.98 V |
+| vss | supply | Ground |
+| iref | input | Reference. An off-chip sink draws 0.5 uA out of this pin. |
+| s1, s2 | analog output | Sensor excitation, 0.5 uA into a sensor resistor to vss. The pin voltage is the classifier's input. |
+| vr0 to vr7 | analog input | Template mean of bump cell 0 to 7, in volts on the sensor node |
+| vw0 to vw7 | analog input | Template width of bump cell 0 to 7, a well voltage between vfw and 1.62 V |
+| vfw | analog input | Fixed well shared by all eight bumps, 1.28 V |
+| cls0 to cls3 | digital output | Class lines, high for the winning class |
+
+The template pins drive transistor gates and n-wells, so they draw only leakage. Every testbench drives them through 20 kΩ and 1 pF, the model of the template DAC.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference current drawn from iref | | 0.5 | | uA |
+| Sensor resistance | 300 | | 900 | kΩ |
+| Sensor node voltage (0.5 uA times the resistance) | 150 | | 450 | mV |
+| Template mean vr | 150 | | 450 | mV |
+| Template well vw | vfw | | 1.62 | V |
+| Fixed well vfw | | 1.28 | | V |
+| Class line load (as characterised) | | 5 | | pF |
+
+The sign-off corners tie process to supply and temperature.
+
+| Corner | Process | vdd (V) | Temperature (C) |
+|---|---|---|---|
+| tt | tt | 1.8 | 27 |
+| ss_cold | ss | 1.62 | 0 |
+| ff_hot | ff | 1.98 | 70 |
+
+The class lines are not valid during power-up. The bias block needs 30 to 40 us to start, and the first winner appears about 110 us after the supply ramp, with all four lines briefly high before it. The system testbenches hold their first point for 200 us before any measurement, and a host should ignore the lines for as long.
+
+## Template programming
+
+A class is trained as a mean and a width (sigma) on each sensor, in volts on the sensor node. The mean goes to the vr pin of its bump cell as it is. The width is set through the width law, the measured bump width as a function of the mean and of vw minus vfw, which `make widthlaw` stores in `model/widthlaw.json` from the `widthlaw` testbench at tt on the schematic. The law is tabulated at means of 150 to 450 mV in steps of 75 mV and at six well offsets from 0 to 340 mV, the whole window from vfw = 1.28 V to 1.62 V.
+
+`model/pins.py` interpolates the law between the two nearest tabulated means to get a width curve for the cell's own mean, and inverts that curve for the trained width. The result is the well offset, and vw = vfw + offset. A trained width outside the curve at its mean is refused, as is a mean outside 150 to 450 mV. In the committed law the natural width (vw = vfw, vr = 300 mV) is 51.3 mV, and the widest width that every mean can reach (vw = 1.62 V) is 90.5 mV. The training recipe keeps every trained width between 1.1 times the natural width and 0.9 times the widest, 56.5 to 81.4 mV.
+
+vw must never exceed 1.62 V, the lowest supply, at any corner. vfw is fixed at the bottom of the legal well window, which is set at ss_cold. The width depends on vw minus vfw only, so both must come from the same reference.
+
+The templates of the committed classifier, made by `make templates` into `benches/templates.spice`, are these.
+
+| Cell | Class | Sensor | Trained mean (mV) | Trained sigma (mV) | vr (V) | vw (V) |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | 250.7 | 62.9 | 0.25073 | 1.44416 |
+| 1 | 0 | 2 | 247.1 | 68.3 | 0.24706 | 1.48466 |
+| 2 | 1 | 1 | 370.6 | 57.1 | 0.37059 | 1.38533 |
+| 3 | 1 | 2 | 233.2 | 58.6 | 0.23324 | 1.41228 |
+| 4 | 2 | 1 | 233.0 | 57.9 | 0.23298 | 1.40320 |
+| 5 | 2 | 2 | 371.4 | 57.5 | 0.37139 | 1.38971 |
+| 6 | 3 | 1 | 357.7 | 59.1 | 0.35771 | 1.40790 |
+| 7 | 3 | 2 | 379.1 | 57.8 | 0.37909 | 1.39237 |
+
+After every sign-off run, `make templates-check` compares the committed width law with the one just simulated at tt, so the templates always match the current bump.
+
+## Electrical characteristics
+
+The table below is written by `make datasheet` (`model/datasheet.py`) from the last whole `signoff run signoff/melva.toml`. The run must be complete, with a figure for every row and the model testbench at every corner, or nothing is written. It holds every row of the sign-off configuration, the locked rows of the MELVA specification included, and the figures that the model testbench prints beyond its two rows.
+
+Min and max are taken over the corners, or over the mismatch samples for a row judged on samples. Typ is the tt value, or the median of the tt samples. A row run at tt alone has a single value unless it is judged on samples.
+
+The netlist column says what each figure was simulated on. A testbench that holds the bump array simulates it from its extracted layout (capacitance only) and every other block from its schematic, with estimated wire loads between blocks. Testbenches without the array are schematic only, the model's figures come from the fitted model, and the area is measured on the drawn layout. The value list that signoff writes (`spec/values.csv` in the run folder) marks every testbench figure as schematic whatever its deck holds, so the netlist column is read from the decks instead.
+
+<!-- generated by model/datasheet.py from build/signoff/melva: begin -->
+From build/signoff/melva/report.json (2026-12-22 06:01 UTC, verdict PASS). Every figure below comes from that run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Testbench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Agreement with the float classifier, fixed 40-point set, typical (`agreement_tt`) | tt | 95 | 95 | 95 | % | at least 95 | `agree40` | extracted array, other blocks schematic |
+| Agreement with the float classifier, fixed 40-point set, every corner, extracted bump array (`agreement_corners`) | ss_cold, tt, ff_hot | 95 | 95 | 95 | % | at least 90 | `agree40` | extracted array, other blocks schematic |
+| Settled one-hot output after a sensor step across a class boundary (`settle`) | ss_cold, tt, ff_hot | 24.86 | 27.63 | 30.42 | us | at most 50 | `step` | extracted array, other blocks schematic |
+| Bump peak-position offset, untrimmed, referred to the sensor node, extracted array (`bump_offset`) | tt, sigma of 30 samples | 3.222 | 3.222 | 3.222 | mV | at most 6 | `offset` | extracted array, other blocks schematic |
+| Buffer phase margin with its bump-array load (`buffer_pm`) | ss_cold, tt, ff_hot | 81.71 | 82.02 | 82.3 | deg | at least 55 | `pm` | extracted array, other blocks schematic |
+| Power from all supply current, sensor excitation included (`power_tt`) | tt | 4.528 | 4.528 | 4.528 | uW | at most 10 | `power` | extracted array, other blocks schematic |
+| Class agreement over 2,000 points with mismatch and noise, on the model (`model_agreement`) | ss_cold, tt, ff_hot | 97.5 | 97.65 | 97.65 | % | at least 92 | `model` | model |
+| Model class-cell current against the transistors' across the input sweep (`model_fit`) | ss_cold, tt, ff_hot | 2.788 | 3.135 | 3.28 | % of peak | at most 10 | `model` | model |
+| Buffer input noise, 1 Hz to 100 kHz, estimate from .noise (`buffer_noise`) | ss_cold, tt, ff_hot | 0.118 | 0.1277 | 0.1407 | mV | at most 1 (stretch) | `noise` | extracted array, other blocks schematic |
+| Bump array area (`bump_array_area`) | the bounding box of bump_array | 42,994 | 42,994 | 42,994 | um2 | none | `bump_array` | drawn layout |
+| Bump peak gain within 3 % of its mean over the legal vw and vr ranges (`gain_spread`) | ss_cold, tt, ff_hot | 0.01385 | 0.01484 | 0.01664 | % | at most 3 | `widthlaw` | schematic |
+| Bump peak gain iout/iin over the legal vw and vr ranges, lower bound (`bump_gain_low`) | ss_cold, tt, ff_hot | 0.9969 | 1.018 | 1.038 |  | at least 0.9 | `widthlaw` | schematic |
+| Bump peak gain iout/iin over the legal vw and vr ranges, upper bound (`bump_gain_high`) | ss_cold, tt, ff_hot | 0.9972 | 1.018 | 1.038 |  | at most 1.1 | `widthlaw` | schematic |
+| Bump peak gain iout/iin at the natural width and 300 mV, class node at 1 V, a short check beside bump_gain_low (`corr_peak_gain`) | ss_cold, tt, ff_hot | 1.021 | 1.023 | 1.026 |  | at least 0.9 | `corr_edge` | schematic |
+| Winner loop overshoot after a step of the winner's class current to 1.5 times peak (`wta_overshoot`) | ss_cold, tt, ff_hot | 6.218 | 6.832 | 7.044 | % | at most 25 | `wtastep` | schematic |
+| Time with two or more class lines high after a near tie of 0.5 or 1 % (`wta_two_lines`) | ss_cold, tt, ff_hot | 0 | 0 | 0 | us | at most 0 | `wtastep` | schematic |
+| Drain voltage of the winner's common-node device (`wta_headroom`) | ss_cold, tt, ff_hot | 634.7 | 1,002 | 1,416 | mV | at least 100 | `wtastep` | schematic |
+| WTA and drivers alone, a difference of 6.8 % of the class peak at about 0.475 of it (`wta_close_call`) | ss_cold, tt, ff_hot | 6.04 | 6.986 | 7.234 | us | at most 25 | `wtastep` | schematic |
+| Lowest class node after power-up, above the second bump's correlator saturation edge (`class_node_headroom`) | ss_cold, tt, ff_hot | 0.5921 | 0.833 | 1.104 | V | at least 0.2 | `step` | extracted array, other blocks schematic |
+| Reference node voltage, the compliance left to the off-chip sink (`iref_headroom`) | ss_cold, tt, ff_hot | 0.6119 | 0.8559 | 1.13 | V | at least 0.5 | `bias` | schematic |
+| With mismatch, at least one class line high at every held point (`onehot_none`) | tt, 10 samples | 1 | 1 | 1 | lines | at least 1 | `onehot` | extracted array, other blocks schematic |
+| With mismatch, at most one class line high at every held point (`onehot_many`) | tt, 10 samples | 1 | 1 | 1 | lines | at most 1 | `onehot` | extracted array, other blocks schematic |
+| Natural bump width at vw = vfw and vr = 300 mV (`sigma_nat`) | ss_cold, tt, ff_hot | 49.49 | 51.33 | 55.57 | mV | none | `widthlaw` | schematic |
+| Widest bump width reachable at every vr (`sigma_max`) | ss_cold, tt, ff_hot | 89.95 | 90.48 | 92.87 | mV | none | `widthlaw` | schematic |
+| Lowest class-current node voltage held by the WTA input diodes (`wta_ic_level`) | ss_cold, tt, ff_hot | 0.5702 | 0.8112 | 1.082 | V | none | `wtastep` | schematic |
+| Class node below which the second bump's output falls 1 % under its saturated line, at its peak input (`correlator_edge`) | ss_cold, tt, ff_hot | 0.1422 | 0.1447 | 0.1501 | V | none | `corr_edge` | schematic |
+| Sensor excitation current error against the 0.5 uA reference (`excitation_error`) | ss_cold, tt, ff_hot | 0.02893 | 0.03813 | 0.0456 | % | none | `bias` | schematic |
+| Bump's own peak-position offset from the seeded runs, sigma (`offset_sigma_mv`) | ss_cold, tt, ff_hot | 1.548 | 1.621 | 1.706 | mV | none | `model` | model |
+| Offset that a buffer gives its four bumps, from the seeded runs, sigma (`buffer_sigma_mv`) | ss_cold, tt, ff_hot | 3.147 | 3.185 | 3.185 | mV | none | `model` | model |
+| Class height from the seeded runs, sigma (`height_sigma_pct`) | ss_cold, tt, ff_hot | 6.303 | 6.857 | 7.361 | % | none | `model` | model |
+| Sensor 2 excitation over the 0.5 uA reference (`excitation2_ratio`) | ss_cold, tt, ff_hot | 1.00023 | 1.00035 | 1.00056 |  | none | `model` | model |
+
+Power by block at tt, in the nominal run of the model testbench with both sensors held at 300 mV (the bias block includes the 0.5 uA reference and both sensor excitations). The `power` testbench reads 4.528 uW at tt, the largest over the four class means.
+
+| Block | Power (uW) |
+|---|---|
+| bias, reference and excitations | 2.884 |
+| buffers | 0.294 |
+| bump array | 0.930 |
+| WTA | 0.350 |
+| line drivers | 0.230 |
+| all | 4.688 |
+
+The slowest step at ss_cold (third mean 2 to close call 36 between 0 and 1, lead 1 %) is one-hot after 30.4 us. The model agrees least at ff_hot, 97.50 % over the 2,000-point set.
+<!-- generated: end -->
+
+## Plots
+
+Every plot below except the layout is generated by `model/datasheet.py` from the same run as the table. `make datasheet` also redraws the layout picture.
+
+![Bump family](bump_family.png)
+
+The bump family is drawn from the nominal sweeps of the model testbench, transistors as markers and the fitted model as lines. At tt the x1 sweep crosses the four first bumps and the x2 sweep the four second bumps, each on its own template, and every class current is divided by its fitted height. The right panel shows cell 1, the widest template, at the three corners.
+
+![Class map](class_map.png)
+
+The class map shows the 2,000-point set in the sensor plane, coloured by the class that the model decides with its fitted mismatch and noise drawn, at the corner where it agrees least with the float classifier. Crosses mark the points where it differs.
+
+![Settling](settling.png)
+
+The class lines of the `step` testbench at ss_cold, around the step that took longest to settle. The dashed line is the settling time, and the dotted lines are 10 % and 90 % of vdd, between which no line may sit once settled.
+
+![Power by block](power_blocks.png)
+
+Power by block at tt is the supply current of each block in the nominal run of the model testbench, averaged over the last 50 us of its power-up hold with both sensors at 300 mV, times 1.8 V.
+
+![Bump array](bump_array.png)
+
+The drawn bump array, from the layout that `make layout` builds, drawn by `layout/png.py`.
+
+## Error budget
+
+`make budget` runs the error terms of each block at each corner in its own testbenches and prints them as a share of the class peak. In the run recorded in the MELVA README (Error budget), the root sum of squares of the terms is 7.32 to 8.25 % of peak, and the lead error between two classes, 1.41 times that, is 11.7 % at ss_cold. That is more than the 6.47 % lead that 95 % of the 2,000-point set exceeds, so the budget does not close by its worst case. Drawn as random class currents, the same spread still gives 95.9 % float agreement at ss_cold. The model's agreement row judges the circuit with mismatch and noise taken from the circuit itself.
+
+## Crossings
+
+The sign-off corners tie process to supply and temperature. `make crossings` runs each block's shortest testbench once at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) with `signoff sim`. In the runs recorded in the Crossings document, every block worked and met every row at every crossing. The model is fitted at the three sign-off corners only.
+
+## Limitations
+
+**Exact ties.** At an exact tie the core bias splits evenly, each share stays below the line driver's turnover, and no line goes high. A lead under about 0.5 % of the class current takes more than 30 us to resolve, and mismatch can put a point that leads by 1 % in the float classifier inside that dead band. No tie-break is built, because the one measured held a winner by up to 21 % and would cost agreement on changing inputs (Design review, R4-1). The model decides by the largest class current and does not count points in the dead band.
+
+**Close calls in the 40-point set.** The two points of the 40-point set that lead their runner-up by 1 % in the float classifier were the two misses of `agree40` at every corner in the run recorded in the MELVA README (Results). The slowest settling step is the close call onto one of them.
+
+**Follower error.** Each buffer follows 2.3 to 2.6 mV high at a 150 mV sensor node (`budget_buffer`, every corner, schematic) and under 0.6 mV at 450 mV. The error shifts every template at the low end alike. It is kept, and costs 0.7 to 0.8 % of float agreement over the 2,000-point set (`make budget`).
+
+**Width over temperature.** The width law and the templates are made at tt. The bump width at 70 C is 1.13 times its width at 0 C for the natural width and 1.07 times for the widest (`make budget`, MELVA README, Error budget), and the templates are not corrected for it.
+
+**Class height outlier.** In one of six seeded samples of `budget_height` on the extracted array, one class height moved by +21 % against a sigma of about 5 % over the rest. The cause is not known (MELVA design notes, Error budget).
+
+**Layout.** Only the bump array is drawn. The bias, buffers, winner-take-all and line drivers are simulated from their schematics with estimated wire loads, and the buffer noise row is an estimate from `.noise`.
