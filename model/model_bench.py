@@ -352,8 +352,10 @@ def analyse(folder, seeds):
 
 def report(fitted, corner, agree):
     model, spread = fitted.model, fitted.model.spread
-    print(f"* model at {corner}: nominal run, {len(fitted.seeds)} seeded runs "
-          f"(seeds {', '.join(map(str, fitted.seeds))}), buffer .noise")
+    seeds = fitted.seeds
+    listed = (f"{seeds[0]} to {seeds[-1]}" if len(seeds) > 2 and seeds == list(range(seeds[0], seeds[-1] + 1))
+              else ", ".join(map(str, seeds)))
+    print(f"* model at {corner}: nominal run, {len(seeds)} seeded runs (seeds {listed}), buffer .noise")
     for k, klass in enumerate(model.classes):
         for feature, cell in enumerate((klass.first, klass.second)):
             print(f"* cell {2 * k + feature}: offset {1e3 * cell.offset:+.2f} mV, split {1e3 * cell.split:.1f} mV, "
