@@ -59,7 +59,7 @@ First review
      - WTA mismatch at the seed paper's device size is about 11 % of class current, and a model that draws mismatch from the array alone reports the budget, not the circuit.
      - high
      - WTA devices sized for a height error of 5 % or less, and the model draws offsets, heights and the excitation ratio from seeded mismatch runs of the whole circuit.
-     - ``model_agreement`` (not built yet, listed in the pending list)
+     - ``model_agreement``
 
 Cases from a second reading
 ---------------------------
@@ -137,7 +137,7 @@ The doublet, the new pin, the output driver, the WTA gain, the added steps and t
      - One bump shape scaled by a width cannot fit the doublet, whose top flattens as it widens (up to 12.7 % of peak error on a class cell).
      - medium
      - The model uses the doublet's own closed form, two shifted logistic curves, fitted per bump and corner.
-     - ``model_fit`` (model not built yet, listed in the pending list)
+     - ``model_fit``
    * - R2-8
      - Pair A's vin and vr devices sit in wells at different potentials, so they cannot be interdigitated in one well.
      - medium
@@ -207,12 +207,12 @@ After the first landing the circuit was read block by block and its step wavefor
      - Halving one class height costs only 3 to 6 points of model agreement and would not be caught by the 92 % row.
      - medium
      - The second circuit fault is chosen with the model, at least 5 points below the bar.
-     - ``faults`` (open with the model)
+     - ``faults`` (``excitation2_short``)
    * - R3-8
      - Eight cell sweeps and eight offset ramps a seed would take about half an hour a corner in the model testbench.
      - medium
      - Two ramps a seed with every class line loaded, pooled offsets, about 8 minutes a corner.
-     - ``model`` (open with the model)
+     - ``model``
 
 Review of the speed changes
 ---------------------------
@@ -262,7 +262,7 @@ The array current, the gain-1 mirror, the new close-call steps, the headroom row
 Status as landed
 ----------------
 
-The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics, and from ``signoff run signoff/bump_array.toml``. The model is not built, so the cases that name it are open on the pending list.
+The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics, and from ``signoff run signoff/bump_array.toml``. The model's figures come from the Python model fitted at each corner to the ``model`` testbench's own runs in the same sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, s
    * - DR-8
      - wta_overshoot 7.0 % at most.
    * - DR-9, R2-7, R3-7, R3-8
-     - Open: the model is not built.
+     - The model fits the doublet's closed form per bump and corner, with the largest class-current error 3.28 % of peak at ss_cold (``model_fit``). It draws offsets, class heights, WTA balances and excitation ratios from four seeded whole-circuit runs at each corner and agrees 97.50 % at ff_hot, its worst corner (``model_agreement``). Sensor 2's excitation built from 44 of 50 units gives 85.5 % at every corner and is caught (``excitation2_short``). One corner costs about 6 minutes of CPU, three runs at a time.
    * - S-1, R2-3
      - One line high at every held point in 10 mismatch samples at tt (``onehot``). No time with two lines high in the near ties at any corner (``wtastep``).
    * - S-3, R2-9

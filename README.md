@@ -16,7 +16,7 @@ iref ─► bias ─┬─ 0.5 uA ─► s1 ─► buffer ─► x1 ──┐   
 
 ## Results
 
-Every figure in the first two tables comes from one `signoff run signoff/melva.toml` (through `make signoff`, 29 minutes on 8 shared cores) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias` and `wtastep` hold no array, so their figures are schematic only. The model does not exist yet.
+Every figure in the first two tables comes from one `signoff run signoff/melva.toml` (through `make signoff`, 33 minutes on 8 cores, the first 10 shared with a `make model` run) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias` and `wtastep` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
 
 | Row of the MELVA specification | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
@@ -26,12 +26,16 @@ Every figure in the first two tables comes from one `signoff run signoff/melva.t
 | Bump peak-position offset, sigma | at most 6 mV | 3.22 mV | tt, 30 samples | `offset` |
 | Buffer phase margin with its bump-array load | at least 55 deg | 81.7 deg | ss_cold | `pm` |
 | Power from all supply current | at most 10 uW | 4.53 uW | tt | `power` |
-| Model agreement over 2,000 points | at least 92 % | not built | | `model` |
-| Model class-cell current error | at most 10 % of peak | not built | | `model` |
+| Model agreement over 2,000 points, mismatch and noise | at least 92 % | 97.50 % | ff_hot (97.65 % at tt, 97.60 % at ss_cold) | `model` (model) |
+| Model class-cell current error | at most 10 % of peak | 3.28 % of peak | ss_cold (3.14 % at tt, 2.79 % at ff_hot) | `model` (model) |
 | Buffer input noise, 1 Hz to 100 kHz (stretch, .noise estimate) | at most 1 mV | 0.141 mV | ff_hot | `noise` |
 | Bump array area (reported) | none | 42,994 um2 | layout | `bump_array` |
 
 Both agreement misses are the two points of the 40-point set that lead their runner-up by 1 % in the float classifier, and they miss at every corner. The slowest step is the close call onto one of them, which starts from a third class's mean and is timed to a one-hot output on either line of its pair.
+
+The datasheet, `doc/datasheet.md`, lists every row with its minimum, typical and maximum over the corners, made from this run by `make datasheet`.
+
+`signoff run --release` was tried once on each configuration after these runs, into `build/release/`. Both ended SIGNOFF PASS (`bump_array`, and `melva` in 22 minutes on 8 cores), with the same figures as the run above.
 
 | Design figure | Value | Testbench |
 |---|---|---|
@@ -39,6 +43,7 @@ Both agreement misses are the two points of the 40-point set that lead their run
 | Widest width reachable at every vr (vw = 1.62 V) | 90.5 mV at tt | `widthlaw` |
 | Bump peak gain over the legal vw and vr ranges | 0.997 to 1.038, spread 0.017 % | `widthlaw` |
 | Class gain of the extracted array alone (class current over sink current) | 0.987 to 1.071 | `array_cell` in `signoff/bump_array.toml` |
+| Bump peak gain at 300 mV and the natural width, class node at 1 V (corr_peak_gain row) | 1.021 to 1.026 | `corr_edge` |
 | Float classifier accuracy against the true labels | 72.7 % on the 2,000-point set | `make train` (Python) |
 | WTA and drivers alone, 6.8 % difference at 0.475 of the class peak | 7.2 us at ss_cold | `wtastep` |
 | Lowest class node, against the correlator's saturation edge | 0.59 V at ss_cold, edge 0.14 to 0.15 V | `step`, `corr_edge` |
@@ -76,7 +81,50 @@ The picture is drawn by `make layout-png` (`layout/png.py`) from the layout that
 | Margin: the lead that 95 % of the 2,000-point set exceeds | 6.47 % | 6.47 % | 6.47 % |
 | Float agreement with every class current moved by the root sum of squares (20 seeded draws) | 96.2 % | 95.9 % | 96.5 % |
 
-The budget does not close against that margin. The lead error between two classes is 11.7 % of peak at ss_cold against 6.47 %, so more than 5 % of the 2,000 points lie inside the mismatch spread. Drawn as random class currents the same spread still leaves 95.9 % agreement, above the 92 % model row, which the model will judge once it is built. The follower error is kept and costs 0.7 to 0.8 % of float agreement.
+The budget does not close against that margin. The lead error between two classes is 11.7 % of peak at ss_cold against 6.47 %, so more than 5 % of the 2,000 points lie inside the mismatch spread. Drawn as random class currents the same spread still leaves 95.9 % agreement. The model, which draws the circuit's own spreads, gives 97.50 % at its worst corner against the 92 % row. The follower error is kept and costs 0.7 to 0.8 % of float agreement.
+
+### Model
+
+`model/melva_model.py` describes each class current as I = H g1 g2 + P g2 + F. Each bump shape g is the doublet's closed form: the share p of the tail current on the input side is the mean of two logistic curves of the sensor voltage, moved apart by plus and minus a split through the two wells, and the correlator passes 4 p (1 - p), which is 1 on the peak. Every bump has its own peak offset, split and slope. H is the class height with both bumps on their peaks, P is the first bump's floor passed on by the second bump like its signal, so the second bump's output follows its input current, and F is the floor on the class node, which holds the leakage and what the doublet leaves of the far tails. The winner-take-all is the argmax of the class currents.
+
+The `model` testbench (`model/model_bench.py`, a command testbench of `signoff/melva.toml`) simulates at each corner, through signoff's kit header and netlist, with the bump array extracted and the other blocks from their schematics:
+
+- A whole-circuit run with every class current metered (`benches/model_sweep.sp`). The sensor resistances ramp x1 up and down across 150 to 450 mV while every second bump's mean pin sits on the held x2 of 300 mV, so each second bump is on its peak, then x2 in the same way, then x2 again with every first bump 1.2 trained sigmas off its peak, so the second bumps run on part of their input current. The up and down ramps are averaged, which cancels the ramp lag of up to 6.5 mV.
+- Four seeded runs of the same deck with the kit's mismatch switch on (seeds 101 to 104), two ramps each, which give the peak offsets, the class heights and both excitation ratios of the whole circuit.
+- WTA balance runs of two class pairs, nominal and under the same seeds (`benches/model_wta.sp`), and the buffer's `.noise`.
+
+The class parameters are fitted with scipy's `curve_fit` to the nominal sweeps, and each seeded run's heights and offsets with the shapes held. The offsets are split into the part that the four bumps of a sensor share, which is its buffer's offset, and each bump's own part. `agree_pct` draws one chip for every point of the 2,000-point set from those spreads, with noise from `.noise`, by a seeded numpy generator, and compares the argmax with the float classifier. `fit_err_pct` is the largest difference between the model and the transistors over the three nominal sweeps, in % of the class height. One corner takes about 6 minutes of CPU, three ngspice runs at a time.
+
+The figures below are the `model` testbench's in the same `signoff run` as the tables above.
+
+| Figure of the `model` testbench (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Agreement over the 2,000-point set with mismatch and noise (`agree_pct`) | 97.65 % | 97.60 % | 97.50 % |
+| Largest class-current error over the nominal sweeps (`fit_err_pct`) | 3.14 % | 3.28 % | 2.79 % |
+| Class height H, both bumps on their peaks | 39.7 to 40.0 nA | 38.3 to 38.5 nA | 41.0 to 41.4 nA |
+| First bump's floor passed on, P | 0.65 to 1.04 nA | 0.63 to 0.99 nA | 0.69 to 1.23 nA |
+| Floor on the class node, F | 0.61 to 0.76 nA | 0.52 to 0.63 nA | 0.74 to 0.98 nA |
+| Each bump's own peak offset, sigma | 1.62 mV | 1.71 mV | 1.55 mV |
+| Buffer offset shared by its four bumps, sigma | 3.18 mV | 3.18 mV | 3.15 mV |
+| Class height at the array, sigma | 6.86 % | 7.36 % | 6.30 % |
+| Class height at the WTA input (pair balance over the square root of 2), sigma | 4.67 % | 5.07 % | 4.20 % |
+| Sensor excitation over the 0.5 uA reference, nominal and sigma | 1.0004, 0.51 % | 1.0003, 0.55 % | 1.0006, 0.46 % |
+| Buffer noise from `.noise`, rms at the sensor node | 0.128 mV | 0.118 mV | 0.141 mV |
+| Ramp lag cancelled by the up and down average | 6.10 mV | 6.01 mV | 6.54 mV |
+
+A 200-seed run at tt outside CI (`make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"`, 37 minutes on 8 cores) gives 97.75 % over the 2,000-point set and 97.59 % over a 301 by 301 grid of the whole input plane, with spreads within 15 % of the four-seed figures. The datasheet records it, and its first attempt, which ran past signoff's 30-minute limit for one run.
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `correlator_single_unit` | The correlator built from one unit a device instead of two, which halves the bump's peak gain | `bump_gain_low` in `signoff/melva.toml` |
+| `excitation2_short` | Sensor 2's excitation built from 44 of its 50 unit cells, so x2 reads 12 % low | `model_agreement` in `signoff/melva.toml` |
+| `doublet_source_swap` | The vin devices of the fixed well drawn on pair a's source, as if copied from the vw line | LVS in `signoff/bump_array.toml` |
+
+The excitation slip was chosen with the model. The model fitted at tt predicts 85.4 % agreement for it, and a pytest checks that prediction against the 92 % row. MELVA has no digital logic. Its outputs are the comparators' inverters, so the specification's logic checks and its logic fault have nothing to judge.
 
 ### Crossings
 
@@ -94,9 +142,11 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make budget` | The error budget per block at each corner, from its own simulations in `build/budget/`. |
 | `make layout pex` | Draws the bump array into `build/layout/`, then runs its DRC, netgen LVS and extraction through `signoff run signoff/bump_array.toml` and prints the results and the area. |
 | `make crossings` | Each block's shortest testbench at the crossings of the ranges, written to `doc/crossings.md`. |
+| `make model CORNER=tt` | The `model` testbench at one corner in `build/model/`, then its fit per cell and its figures. `MODEL_OPTIONS` passes longer records, for example `--seeds 200 --jobs 8` or `--plane 301` (agreement over a 301 by 301 grid of the whole input plane). |
+| `make datasheet` | The characteristics table of `doc/datasheet.md` and its plots, from the last whole `signoff run` in `build/signoff/melva`. It fails and writes nothing without a complete run. |
 | `make deps` | Installs the Python packages pinned in `requirements.txt`. |
 
-`make classify` takes R1 and R2 from 300k to 900k, CORNER as tt, ss or ff (the corners of the specification, with their supplies), and TEMP from 0 to 70 C. `make bump` takes CELL from 0 to 7, where cell = 2 × class + sensor. Anything else gets a one-line error and runs nothing. `make model` and `make datasheet` are not built yet and say so.
+`make classify` takes R1 and R2 from 300k to 900k, CORNER as tt, ss or ff (the corners of the specification, with their supplies), and TEMP from 0 to 70 C. `make bump` takes CELL from 0 to 7, where cell = 2 × class + sensor. Anything else gets a one-line error and runs nothing.
 
 The generated files are remade in this order, each by its own target: `make widthlaw` (the bump's width law at tt, `model/widthlaw.json`), `make train` (the classifier and the data sets in `tests/cases/`), `make templates` (`benches/templates.spice`), `make sequences` (the sensor sequences of the system testbenches) and `make plots` (`doc/widthlaw.png` and `doc/classes.png`, drawn from the width law and the classifier). After `signoff run`, `make templates-check` compares the committed width law with the one just simulated, so the templates always match the current bump.
 
@@ -107,7 +157,7 @@ The generated files are remade in this order, each by its own target: `make widt
 | `ip/` | One SPICE subcircuit a block (`bias`, `buffer`, `bump`, `bump_array`, `wta`, `outdrv`) and the top level `melva.spice` |
 | `layout/` | The Magic script of the bump array and its picture generator |
 | `benches/` | ngspice testbenches, the template DAC and the generated sequences |
-| `model/` | Training, width law, pin mapping, sequences, waveform measurements, the error budget and the crossing runs |
+| `model/` | Training, width law, pin mapping, sequences, waveform measurements, the error budget, the crossing runs, the MELVA model with its testbench driver, and the datasheet generator |
 | `signoff/` | The locked limits, the configurations `melva.toml` and `bump_array.toml`, and the pending list |
 | `tests/` | pytest files, generated data in `cases/`, planted faults in `faults/` |
-| `doc/` | Design review, design notes, crossings, plots and the layout picture |
+| `doc/` | Datasheet, design review, design notes, crossings, plots and the layout picture |

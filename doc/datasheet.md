@@ -173,7 +173,26 @@ The drawn bump array, from the layout that `make layout` builds, drawn by `layou
 
 ## Error budget
 
-`make budget` runs the error terms of each block at each corner in its own testbenches and prints them as a share of the class peak. In the run recorded in the MELVA README (Error budget), the root sum of squares of the terms is 7.32 to 8.25 % of peak, and the lead error between two classes, 1.41 times that, is 11.7 % at ss_cold. That is more than the 6.47 % lead that 95 % of the 2,000-point set exceeds, so the budget does not close by its worst case. Drawn as random class currents, the same spread still gives 95.9 % float agreement at ss_cold. The model's agreement row judges the circuit with mismatch and noise taken from the circuit itself.
+`make budget` runs the error terms of each block at each corner in its own testbenches and prints them as a share of the class peak. In the run recorded in the MELVA README (Error budget), the root sum of squares of the terms is 7.32 to 8.25 % of peak, and the lead error between two classes, 1.41 times that, is 11.7 % at ss_cold. That is more than the 6.47 % lead that 95 % of the 2,000-point set exceeds, so the budget does not close by its worst case. Drawn as random class currents, the same spread still gives 95.9 % float agreement at ss_cold. The model's agreement row judges the circuit with mismatch and noise taken from the circuit itself, and reads 97.50 % at ff_hot, its worst corner, in the run of the table above.
+
+## Model records
+
+Records too long for CI are `make model` options, run outside CI at one corner in `build/model/`. Both below come from one run at tt (37 minutes on 8 cores), `make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"`, on the extracted array with the other blocks from their schematics.
+
+| Figure (model, tt) | 200 seeds | 4 seeds in the sign-off run |
+|---|---|---|
+| Agreement over the 2,000-point set with mismatch and noise | 97.75 % | 97.65 % |
+| Agreement over the whole input plane with mismatch and noise | 97.59 % | not run |
+| Each bump's own peak offset, sigma | 1.69 mV | 1.62 mV |
+| Buffer offset shared by its four bumps, sigma | 2.99 mV | 3.18 mV |
+| Class height at the array, sigma | 6.42 % | 6.86 % |
+| Class height at the WTA input, sigma | 4.18 % | 4.67 % |
+| Sensor excitation over the 0.5 uA reference, sigma | 0.49 % | 0.51 % |
+| Largest class-current error over the nominal sweeps | 3.14 % of peak | 3.14 % of peak |
+
+The whole-plane figure compares the model's decision, with mismatch and noise drawn, against the float classifier's on a 301 by 301 grid of sensor node voltages from 150 to 450 mV, where the 2,000-point set holds the four clusters only. The spreads of the 200-seed run lie within 15 % of the four-seed figures of the sign-off run, and both agreements stay more than 5 points above the 92 % row.
+
+The first attempt of this record stopped at signoff's 30-minute limit for one run, with the seeded sweeps done and the WTA balance runs unfinished, so it printed no figure. The model testbench now allows 60 minutes a run.
 
 ## Crossings
 
@@ -189,6 +208,6 @@ The sign-off corners tie process to supply and temperature. `make crossings` run
 
 **Width over temperature.** The width law and the templates are made at tt. The bump width at 70 C is 1.13 times its width at 0 C for the natural width and 1.07 times for the widest (`make budget`, MELVA README, Error budget), and the templates are not corrected for it.
 
-**Class height outlier.** In one of six seeded samples of `budget_height` on the extracted array, one class height moved by +21 % against a sigma of about 5 % over the rest. The cause is not known (MELVA design notes, Error budget).
+**Class height spread.** The class height at the array has a sigma of 6.42 % in the 200-seed model record at tt, wider than the 5 % first planned, with single classes up to +21 % in 800 fitted heights. The WTA input adds 4.18 %. The model draws both, and its agreement stays at 97.75 % there.
 
 **Layout.** Only the bump array is drawn. The bias, buffers, winner-take-all and line drivers are simulated from their schematics with estimated wire loads, and the buffer noise row is an estimate from `.noise`.

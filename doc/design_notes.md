@@ -66,4 +66,18 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **Width testbench fed the old input current.** One ``make budget`` run measured the widest template at 63.9 mV rather than 68.3 mV, because its width testbench still fed the bump 20 nA after the array had moved to 40 nA. It now takes the class sink and the next stage from the include that ``widthlaw`` and ``bump`` share.
 
-**One class height 21 % high in a seeded sample (open).** In ``budget_height`` on the extracted array, one of the six seeded samples moved a single class height by +21 %, against a sigma of about 5 % over the rest. The cause is not known yet. The model's seeded whole-circuit runs will show whether it recurs.
+**One class height 21 % high in a seeded sample.** In ``budget_height`` on the extracted array, one of the six seeded samples moved a single class height by +21 %, against a sigma of about 5 % over the rest, and its cause was not known. The 200-seed record of the model at tt (`make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"`) fitted 800 class heights of the whole circuit. Their sigma is 6.42 %, the largest is +21.1 % (3.3 sigma), and 2 of the 800 lie beyond 3 sigma where a normal spread puts 2.2. The +21 % sample is the tail of a class-height spread that is wider than the 5 % first assumed, not a separate defect. The model draws heights from the measured spread, which keeps 97.75 % agreement at tt.
+
+## Model
+
+**Class nodes that power up with no current.** The first model sweeps powered up with x1 at the low end of its ramp. Classes 1 and 3, whose first-bump means lie near 370 mV, sat at 0.04 nA for the first 80 us of the up ramp and then jumped to the down ramp's curve, which gave a fit error of 6.0 % of peak at ss_cold (`signoff sim ... model --corner ss_cold`, 2 seeds). A class chain that starts with no current charges its nodes from a few picoamperes. The sweeps now power up and change pins with both sensors on 300 mV, where every class conducts, and reach the ramp's end by a 50 us approach. The largest fit error fell to 3.5 % at ss_cold in the same run.
+
+**Sensor node past the ramp's turn.** The sensor node lags its resistance control by about 5 mV at ss_cold and keeps rising for a few microseconds after the ramp turns, so the first analysis refused the sweep as not monotonic. Each ramp is now read from its lowest to its highest sample.
+
+**Every seed drew the same mismatch.** In the first run with six seeds, every seeded sweep and balance run gave the same offsets, heights and balances to four digits. ngspice keeps the first `.option seed` that it reads, and the kit header from signoff already holds `seed=1`, so an own `.option seed=N` after the header does nothing. The model testbench now puts its seed ahead of the header and sets the mismatch switch after it, and a pytest checks the order. With real draws the pooled peak offset at ss_cold rose from 1.65 to 3.15 mV sigma, close to the `offset` row's 3.22 mV at tt.
+
+**Offsets shared by the four bumps of a sensor.** In the seeded runs the eight peak offsets of one seed often share a sign (seed 104 at ss_cold moved all eight by -3 to -7 mV). That part is the buffer's offset, common to the four bumps on its sensor. The model draws it once per sensor (2.84 mV sigma at ss_cold) and each bump's own offset on top (1.57 mV sigma), rather than eight independent offsets.
+
+**A 10 % excitation slip would be caught by only 4 points.** The second circuit fault was first planned as sensor 2's excitation built from 45 of its 50 units. The model fitted at ss_cold with six seeds (`signoff sim ... model --corner ss_cold`) put that slip at 87.9 % agreement over the 2,000-point set, only 4.1 points under the 92 % row. The planted slip loses six units (44 of 50), for which the same model gives 85.5 %, and a pytest checks the prediction of the model fitted at tt.
+
+**The 200-seed record ran past signoff's run limit.** `make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"` stopped after 30 minutes, signoff's default limit for one run, with the 200 seeded sweeps done and the WTA balance runs unfinished, so it printed no figure. The `model` testbench now allows 60 minutes a run, which a corner of the sign-off run (about 10 minutes) leaves well alone.
