@@ -253,7 +253,7 @@ def model_printed(run, corners):
 
 def fit(run, corner):
     folder = model_folder(run, corner)
-    seeds = sorted(int(path.name[5:]) for path in folder.glob("seed_*") if path.name[5:].isdigit())
+    seeds = model_bench.folder_seeds(folder)
     try:
         return model_bench.analyse(folder, seeds)
     except (model_bench.BenchError, FitError, OSError, ValueError) as error:

@@ -18,7 +18,8 @@ SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
 WTA_DECK = ROOT / "benches" / "model_wta.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 SET2000 = CASES / "set2000.csv"
-SEEDS = (101, 102, 103, 104)
+FIRST_SEED = 101
+SEEDS = 4
 AGREEMENT_SEED = 20261222
 HELD = 0.300
 POWER_UP = 150e-6
@@ -32,6 +33,7 @@ SPAN = 0.6
 # the ramps are read from this far inside their turns, where the two directions no longer cancel
 EDGE_MARGIN = 0.008
 CURRENTS = [f"i(vmeas{k})" for k in range(CLASSES)]
+BALANCES = ("balance01_pct", "balance23_pct")
 FAILED = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector)", re.IGNORECASE | re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -325,7 +327,7 @@ def analyse(folder, seeds):
     sweeps, ratio = read_sweeps(folder, None, means, sigmas)
     classes = [fit_class(*stacked(sweeps[:2], k), guess_height=np.max(sweeps[0].currents[:, k])) for k in range(CLASSES)]
     errors = [max(fit_error_pct(klass, *stacked([s], k)) for s in sweeps) for k, klass in enumerate(classes)]
-    wta_nominal = read_printed(wta_folder(folder, None), ("balance01_pct", "balance23_pct"))
+    wta_nominal = read_printed(wta_folder(folder, None), BALANCES)
 
     offsets, buffers, heights, ratios, balances, lags = [], [], [], [], [], [max(s.lag_mv for s in sweeps)]
     for seed in seeds:
@@ -339,8 +341,7 @@ def analyse(folder, seeds):
         offsets += list(np.ravel(shifts - shifts.mean(axis=0)) * np.sqrt(CLASSES / (CLASSES - 1)))
         ratios.append(seeded_ratio - ratio)
         lags.append(max(s.lag_mv for s in seeded))
-        balances += list(np.subtract(read_printed(wta_folder(folder, seed), ("balance01_pct", "balance23_pct")),
-                                     wta_nominal))
+        balances += list(np.subtract(read_printed(wta_folder(folder, seed), BALANCES), wta_nominal))
     noise_mv, = read_printed(folder / "noise", ("vn_mv",))
 
     # a pair's balance holds two classes' errors
@@ -377,7 +378,7 @@ def report(fitted, corner, agree):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the MELVA model bench: block and whole-circuit runs at one corner, "
                                                  "the fitted model, its fit error and its agreement")
-    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeded mismatch runs, from a fixed list")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="seeded mismatch runs, on seeds counted from 101")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
     parser.add_argument("--plane", type=int, default=0,
                         help="also agreement over an N by N grid of the whole input plane against the float classifier")
@@ -417,8 +418,13 @@ def plane_agreement_pct(model, count):
     return model.agreement_pct(plane, classify(plane, means, sigmas), AGREEMENT_SEED)
 
 
+def folder_seeds(folder):
+    """The seeds of the seeded runs that a bench folder holds."""
+    return sorted(int(path.name[5:]) for path in Path(folder).glob("seed_*") if path.name[5:].isdigit())
+
+
 def write_case(folder, out):
-    seeds = sorted(int(path.name.split("_")[1]) for path in folder.glob("seed_*"))
+    seeds = folder_seeds(folder)
     try:
         fitted = analyse(folder, seeds)
     except (BenchError, FitError) as error:
@@ -434,7 +440,7 @@ def write_case(folder, out):
 def seed_list(count):
     if not 2 <= count <= 200:
         raise SystemExit("model: --seeds takes 2 to 200")
-    return [SEEDS[i] if i < len(SEEDS) else 101 + i for i in range(count)]
+    return list(range(FIRST_SEED, FIRST_SEED + count))
 
 
 if __name__ == "__main__":
