@@ -1,6 +1,12 @@
-PYTHON ?= python3
+PYTHON := python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the project's own python environment, made from requirements.txt on first use
+# it goes first on PATH for every recipe, because signoff's post and command scripts call python3 by name
+VENV := build/venv
+ENVIRONMENT := $(VENV)/requirements.stamp
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 R1 ?= 600k
 R2 ?= 400k
@@ -10,56 +16,60 @@ CELL ?= 0
 
 .PHONY: deps widthlaw train templates sequences plots classify bump pytest signoff templates-check test budget crossings layout pex layout-png model datasheet
 
-deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+deps: $(ENVIRONMENT)
+
+$(ENVIRONMENT): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # generated data, in order: width law, classifier and data sets, template pins, bench sequences
-widthlaw:
+widthlaw: $(ENVIRONMENT)
 	$(PYTHON) model/widthlaw.py --corner tt
 
-train:
+train: $(ENVIRONMENT)
 	$(PYTHON) model/train.py
 
-templates:
+templates: $(ENVIRONMENT)
 	$(PYTHON) model/pins.py
 
-sequences:
+sequences: $(ENVIRONMENT)
 	$(PYTHON) model/sequences.py
 
-plots:
+plots: $(ENVIRONMENT)
 	$(PYTHON) model/plots.py
 
-classify:
+classify: $(ENVIRONMENT) layout
 	@$(PYTHON) model/user.py classify --r1 $(R1) --r2 $(R2) --corner $(CORNER) --temp "$(TEMP)"
 
-bump:
+bump: $(ENVIRONMENT) layout
 	@$(PYTHON) model/user.py bump --cell $(CELL) --corner $(CORNER) --temp "$(TEMP)"
 
-pytest:
+pytest: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: $(ENVIRONMENT) layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the committed width law, and so the templates, must match the bump that signoff just simulated
-templates-check:
+templates-check: $(ENVIRONMENT)
 	$(PYTHON) model/widthlaw.py --log build/signoff/melva/spec/widthlaw/tt/run.log --check
 
 test: pytest signoff templates-check
 	@echo "signoff/pending:"; cat signoff/pending
 
 # error budget per block at each corner, and each block's shortest testbench at the crossings of the ranges
-budget:
+budget: $(ENVIRONMENT)
 	$(PYTHON) model/budget.py
 
-crossings:
+crossings: $(ENVIRONMENT)
 	$(PYTHON) model/crossings.py
 
 # the model bench at one corner (tt, ss or ff), for example MODEL_OPTIONS="--seeds 200 --jobs 6" or "--plane 301"
 MODEL_OPTIONS ?=
 MODEL_CORNER = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
 
-model: layout
+model: $(ENVIRONMENT) layout
 	@mkdir -p build/model
 	@$(SIGNOFF) sim signoff/melva.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER) \
 		-D model_options="$(MODEL_OPTIONS)" > build/model/$(MODEL_CORNER).log 2>&1; status=$$?; \
@@ -67,7 +77,7 @@ model: layout
 		cat build/model/$(MODEL_CORNER).log; exit $$status
 
 # doc/datasheet.md's generated part and its plots, from the last whole signoff run of melva
-datasheet:
+datasheet: $(ENVIRONMENT)
 	$(PYTHON) model/datasheet.py
 
 # the drawn bump array, from the kit's Magic device generators into build/layout
@@ -77,7 +87,7 @@ layout:
 		grep "^bump_array:" magic.log || { cat magic.log; exit 1; }
 
 # its sign-off: DRC, netgen LVS, extraction and the row on the array alone
-pex: layout
+pex: $(ENVIRONMENT) layout
 	@$(SIGNOFF) run signoff/bump_array.toml -v > build/layout/signoff.log; status=$$?; \
 		grep -E "^(PASS|FAIL|ERROR|OPEN) +(drc|lvs|pex) |^ +(pass|fail|error) bump_array|^figures:|^SIGNOFF" build/layout/signoff.log; \
 		awk '/^(PASS|FAIL) +drc /{ran = 1} /^ +fail bump_array\//{sub(":", "", $$3); count[$$3] += $$4} \

@@ -4,7 +4,7 @@ MELVA agreement with the float classifier over the fixed 40-point set
 .include benches/agree40_seq.spice
 .include benches/world.spice
 
-xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw cls0 cls1 cls2 cls3 melva
+xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vlo vhi cls0 cls1 cls2 cls3 fault melva
 
 .tran 0.5u {tstop}
 
@@ -12,5 +12,5 @@ xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw
 run
 set wr_singlescale
 set wr_vecnames
-wrdata agree40.txt v(cls0) v(cls1) v(cls2) v(cls3)
+wrdata agree40.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault)
 .endc

@@ -13,9 +13,11 @@ vmid middle 0 0.3
 rmid middle s3 600k
 csensor3 s3 0 2p
 
-xbuflow vdd 0 vbp s1 low low buffer
-xbufhigh vdd 0 vbp s2 high high buffer
-xbufmid vdd 0 vbp s3 mid mid buffer
+* the clamp pin on vhi, as the template DAC drives it
+vclamp vhi 0 0.48
+xbuflow vdd 0 vbp s1 low low vhi buffer
+xbufhigh vdd 0 vbp s2 high high vhi buffer
+xbufmid vdd 0 vbp s3 mid mid vhi buffer
 cwirelow low 0 1.5p
 cwirehigh high 0 1.5p
 cwiremid mid 0 1.5p

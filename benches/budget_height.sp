@@ -12,7 +12,7 @@ rs2 s2 0 600k
 * the widths come from the template DAC, whose mean outputs are left on their own capacitors
 .param level=0.3
 xtemplates unused0 unused1 unused2 unused3 unused4 unused5 unused6 unused7
-+ vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
++ vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw unused_vlo unused_vhi templates
 vlevel level 0 {level}
 rx1 level x1 20k
 rx2 level x2 20k
@@ -36,10 +36,10 @@ vmeas1 load1 ic1 0
 vmeas2 load2 ic2 0
 vmeas3 load3 ic3 0
 xwta vdd 0 load0 load1 load2 load3 w0 w1 w2 w3 vbp vcp vbn vcn wta
-xdrv0 vdd 0 w0 cls0 vbp vcp vbn vcn outdrv
-xdrv1 vdd 0 w1 cls1 vbp vcp vbn vcn outdrv
-xdrv2 vdd 0 w2 cls2 vbp vcp vbn vcn outdrv
-xdrv3 vdd 0 w3 cls3 vbp vcp vbn vcn outdrv
+xdrv0 vdd 0 w0 cls0 vbp vcp vbn vcn 0 outdrv
+xdrv1 vdd 0 w1 cls1 vbp vcp vbn vcn 0 outdrv
+xdrv2 vdd 0 w2 cls2 vbp vcp vbn vcn 0 outdrv
+xdrv3 vdd 0 w3 cls3 vbp vcp vbn vcn 0 outdrv
 cline0 cls0 0 5p
 cline1 cls1 0 5p
 cline2 cls2 0 5p

@@ -24,7 +24,7 @@ rx2 sensor2 x2 20k
 cx1 x1 0 40f
 cx2 x2 0 40f
 
-xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
+xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw unused_vlo unused_vhi templates
 xarray vdd 0 x1 x2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vbn vcn vcp
 + ic0 ic1 ic2 ic3 bump_array
 

@@ -11,10 +11,10 @@ rs2 s2 0 600k
 xwta vddcore 0 ic0 ic1 ic2 ic3 w0 w1 w2 w3 vbp vcp vbn vcn wta
 vmeas0 w0 d0 0
 vmeas1 w1 d1 0
-xout0 vddcore 0 d0 cls0 vbp vcp vbn vcn outdrv
-xout1 vddcore 0 d1 cls1 vbp vcp vbn vcn outdrv
-xout2 vddcore 0 w2 cls2 vbp vcp vbn vcn outdrv
-xout3 vddcore 0 w3 cls3 vbp vcp vbn vcn outdrv
+xout0 vddcore 0 d0 cls0 vbp vcp vbn vcn 0 outdrv
+xout1 vddcore 0 d1 cls1 vbp vcp vbn vcn 0 outdrv
+xout2 vddcore 0 w2 cls2 vbp vcp vbn vcn 0 outdrv
+xout3 vddcore 0 w3 cls3 vbp vcp vbn vcn 0 outdrv
 cline0 cls0 0 5p
 cline1 cls1 0 5p
 cline2 cls2 0 5p

@@ -18,7 +18,7 @@ csensor2 s2 0 2p
 * the width pins come from the template DAC, the mean pins from the sequence, which moves the
 * mean of the bump that is not swept onto the held sensor so that it sits on its peak
 xtemplates unused0 unused1 unused2 unused3 unused4 unused5 unused6 unused7
-+ vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
++ vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw unused_vlo vhi templates
 rdac_vr0 dac_vr0 vr0 20k
 rdac_vr1 dac_vr1 vr1 20k
 rdac_vr2 dac_vr2 vr2 20k
@@ -36,15 +36,15 @@ cdac_vr5 vr5 0 1p
 cdac_vr6 vr6 0 1p
 cdac_vr7 vr7 0 1p
 
-* MELVA as in ip/melva.spice, with a meter on each class node and on each block's supply
+* the class chain of ip/melva.spice, with a meter on each class node and on each block's supply
 vsup_bias vdd vdd_bias 0
 vsup_buffers vdd vdd_buffers 0
 vsup_array vdd vdd_array 0
 vsup_wta vdd vdd_wta 0
 vsup_drivers vdd vdd_drivers 0
 xbias vdd_bias 0 iref s1 s2 vbp vcp vbn vcn bias
-xbuf1 vdd_buffers 0 vbp s1 x1 x1 buffer
-xbuf2 vdd_buffers 0 vbp s2 x2 x2 buffer
+xbuf1 vdd_buffers 0 vbp s1 x1 x1 vhi buffer
+xbuf2 vdd_buffers 0 vbp s2 x2 x2 vhi buffer
 xarray vdd_array 0 x1 x2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vbn vcn vcp
 + ic0 ic1 ic2 ic3 bump_array
 vmeas0 ic0 wta0 0
@@ -52,10 +52,10 @@ vmeas1 ic1 wta1 0
 vmeas2 ic2 wta2 0
 vmeas3 ic3 wta3 0
 xwta vdd_wta 0 wta0 wta1 wta2 wta3 w0 w1 w2 w3 vbp vcp vbn vcn wta
-xdrv0 vdd_drivers 0 w0 cls0 vbp vcp vbn vcn outdrv
-xdrv1 vdd_drivers 0 w1 cls1 vbp vcp vbn vcn outdrv
-xdrv2 vdd_drivers 0 w2 cls2 vbp vcp vbn vcn outdrv
-xdrv3 vdd_drivers 0 w3 cls3 vbp vcp vbn vcn outdrv
+xdrv0 vdd_drivers 0 w0 cls0 vbp vcp vbn vcn 0 outdrv
+xdrv1 vdd_drivers 0 w1 cls1 vbp vcp vbn vcn 0 outdrv
+xdrv2 vdd_drivers 0 w2 cls2 vbp vcp vbn vcn 0 outdrv
+xdrv3 vdd_drivers 0 w3 cls3 vbp vcp vbn vcn 0 outdrv
 cwire_ic0 ic0 0 15f
 cwire_ic1 ic1 0 15f
 cwire_ic2 ic2 0 15f

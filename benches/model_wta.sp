@@ -16,10 +16,10 @@ vmeas0 w0 d0 0
 vmeas1 w1 d1 0
 vmeas2 w2 d2 0
 vmeas3 w3 d3 0
-xout0 vddcore 0 d0 cls0 vbp vcp vbn vcn outdrv
-xout1 vddcore 0 d1 cls1 vbp vcp vbn vcn outdrv
-xout2 vddcore 0 d2 cls2 vbp vcp vbn vcn outdrv
-xout3 vddcore 0 d3 cls3 vbp vcp vbn vcn outdrv
+xout0 vddcore 0 d0 cls0 vbp vcp vbn vcn 0 outdrv
+xout1 vddcore 0 d1 cls1 vbp vcp vbn vcn 0 outdrv
+xout2 vddcore 0 d2 cls2 vbp vcp vbn vcn 0 outdrv
+xout3 vddcore 0 d3 cls3 vbp vcp vbn vcn 0 outdrv
 cline0 cls0 0 5p
 cline1 cls1 0 5p
 cline2 cls2 0 5p

@@ -12,9 +12,9 @@ rs2 s2 0 900k
 * sensor node at mid range, seen through its 600k
 vsens sens 0 dc 0.3 ac 1
 rsens sens inp 600k
-xbuf vdd 0 vbp inp out out buffer
+xbuf vdd 0 vbp inp out out vhi buffer
 
-xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
+xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw unused_vlo vhi templates
 xload vdd out vbp vcp vbn vcn vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw array_load
 
 .noise v(out) vsens dec 20 1 100k

@@ -6,12 +6,13 @@ MELVA bump peak-position offset referred to the sensor node
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 iref iref 0 pwl(0 0 10u 0.5u)
-xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
-xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw cls0 cls1 cls2 cls3 melva
+xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vlo vhi templates
+xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vlo vhi cls0 cls1 cls2 cls3 fault melva
 cline0 cls0 0 5p
 cline1 cls1 0 5p
 cline2 cls2 0 5p
 cline3 cls3 0 5p
+cfault fault 0 5p
 
 * a slow ramp up and down rather than a dc sweep, which needs gmin stepping at almost every point
 .tran 0.5u 800u

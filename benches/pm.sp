@@ -12,17 +12,17 @@ rs1 s1 0 300k
 rs2 s2 0 900k
 
 * loop broken for ac only, closed for dc through the inductor
-xbufl vdd 0 vbp s1 innl outl buffer
+xbufl vdd 0 vbp s1 innl outl vhi buffer
 lbrkl outl innl 1e9
 cinjl innl injl 1
 vinjl injl 0 dc 0 ac 1
-xbufh vdd 0 vbp s2 innh outh buffer
+xbufh vdd 0 vbp s2 innh outh vhi buffer
 lbrkh outh innh 1e9
 cinjh innh injh 1
 vinjh injh 0 dc 0 ac 1
 
 * each buffer drives its own copy of the bump array
-xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw templates
+xtemplates vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw unused_vlo vhi templates
 xloadl vdd outl vbp vcp vbn vcn vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw array_load
 xloadh vdd outh vbp vcp vbn vcn vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw array_load
 

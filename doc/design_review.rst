@@ -259,6 +259,111 @@ The array current, the gain-1 mirror, the new close-call steps, the headroom row
      - The system testbenches give a 0.5 us step to ``.tran``, which ngspice also takes as the largest time step, and the CI time of the whole sign-off is recorded at each landing.
      - CI wall time
 
+Review of the signed-off circuit for states beyond the held point
+------------------------------------------------------------------
+
+The signed-off circuit was read block by block, run on a fresh clone and probed outside its normal state: at power-up, with a sensor opened or shorted, through supply steps and in the winner-take-all's dead band. A fresh reviewer then read the requirements, the plan for defined outputs and the landed circuit, and each of its cases was checked against the netlists and testbenches before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R5-1
+     - Training refused four other seeds of its own cluster recipe (777, 2718, 9001, 31337), because one trained width fell 0.2 to 4.6 mV under the reachable 56.5 mV.
+     - medium
+     - Each trained width is bounded to the reachable range of the measured width law, and training prints the float accuracy that the bound costs (between -0.35 and +0.15 % for those seeds). The committed data set did not change.
+     - a pytest that trains those four seeds, ``make templates-check``
+   * - R5-2
+     - ``make classify R1=600k R2=400k`` on a fresh clone stopped with "No module named scipy", because only the CI script made the Python environment.
+     - medium
+     - The Makefile makes ``build/venv`` from ``requirements.txt`` on first use.
+     - ``make classify`` on a fresh clone with an empty HOME, ``.ci/run``
+   * - R5-3
+     - After a 10 us supply ramp all four class lines were high together, and two or more until 54 us at tt.
+     - high
+     - The hold block keeps every line low until its supply detector has tripped and its power-up and class timers have run out. The class-line drivers end in a NOR with inhibit.
+     - ``powerup_quiet``, ``powerup_time`` at every corner
+   * - R5-4
+     - Sensor 1 opened (1 GOhm) or shorted (1 kOhm) with sensor 2 at class 0's mean left class 0's line high and steady.
+     - high
+     - Window comparators on s1 and s2 against vlo and vhi raise the fault line and inhibit every class line.
+     - ``fault_open``, ``fault_short``, ``fault_window`` at every corner
+   * - R5-5
+     - The model decided by a plain argmax and so counted points inside the winner-take-all's dead band as hits.
+     - medium
+     - The ``dead_band`` testbench measures the band at each corner, the model testbench runs the same deck in its own runs, and the model counts a point whose drawn lead falls below the band as a miss.
+     - ``dead_band``, ``model_agreement``
+   * - R5-6
+     - A sensor returning after an open showed the class that the broken one held, and the buffer output slewed back from near vdd, so the new class came late.
+     - high
+     - A class timer restarted by every return keeps the class lines low until the chain has settled, and each buffer has a clamp device on vhi beside its input pair, which holds its output near 0.7 to 0.9 V during an open.
+     - ``fault_clear`` (1 ms open onto the settling testbench's low-current points), ``fault_return``, ``buffer_pm``, ``bump_offset``
+   * - R5-7
+     - A delay alone expires before a 1 ms ramp is in range, a winner detector never fires with a broken sensor, and a short supply cut leaves a delay capacitor charged.
+     - high
+     - A supply detector starts the power-up timer, both timer capacitors are discharged while it reads low, and the release is gated by it, so stored charge alone releases nothing. The class lines are released by a timer rather than a winner detector (R6-1).
+     - ``powerup_quiet``, ``powerup_time`` (10 us and 1 ms ramps, a 20 us cut, sensor 1 open and shorted), ``supply_step``
+   * - R5-8
+     - The extended one-hot row could not fail, because its held points stayed inside the window and the lines were sampled only at the end of each window.
+     - medium
+     - ``onehot`` adds an open and a short with their returns, and every testbench with events judges all five lines at every time point, with overlaps shorter than 1 us (a driver's transition) not counted.
+     - ``onehot_many``, ``onehot_stray`` (10 mismatch samples), ``fault_onehot``, ``fault_stray``
+   * - R5-9
+     - The configuration's scripts took the first python3 on PATH, and ``make classify`` did not build the layout that the configuration simulates.
+     - medium
+     - Every recipe runs with ``build/venv/bin`` first on PATH, and ``classify``, ``bump`` and ``model`` depend on the environment and on ``layout``. The CI script keeps no Python environment of its own.
+     - ``make classify`` on a fresh clone, ``.ci/run``
+
+Review of the changed plan for defined outputs
+----------------------------------------------
+
+The plan that released the class lines by a class timer instead of a winner detector, and left the buffer clamp out of its first cut, was reviewed before work on the hold started. The reviewer read only the requirements and the changed plan and ran small single-threaded ngspice decks of its own on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R6-1
+     - A class timer window of 30 to 42 us did not fit at either end. A return to 900 kOhm at ff_hot crosses vhi 7.2 us after the return, which leaves under 1 us of the 50 us at 42 us, and the slowest end points settle in more than the 18.8 to 23.0 us measured on class means. An inverter threshold moves by a ratio of 1.22 over the corners.
+     - high
+     - The buffer clamp was added, the return was measured onto the low-current end points at every corner, and the class timer compares its capacitor with device thresholds rather than an inverter's, which holds it at about 33 us at every corner.
+     - ``fault_clear``, ``fault_return`` at every corner
+   * - R6-2
+     - A fault line driven straight from the window rises before the class line has fallen, so both are high for a few nanoseconds.
+     - high
+     - The fault line is taken from the inhibit net after the class drivers' inhibit has been asserted.
+     - ``fault_onehot``, ``onehot_many``
+   * - R6-3
+     - A MIM timer capacitor keeps 0.36 to 0.42 V through a 20 us cut to 0 V, which ends the next hold early, and inhibit read from it would let the lines follow the supply for about 1.8 us.
+     - medium
+     - Both timer capacitors are discharged while the supply detector reads low, and every release is gated by the detector. Lines are judged against half the supply at each moment from 0.5 V of supply.
+     - ``powerup_quiet`` and ``powerup_time`` with the 20 us cut
+   * - R6-4
+     - The low test point of the window row, 110 mV, sits 10 mV outside vlo, about 2.5 times the comparator's offset sigma with the excitation mismatch added.
+     - medium
+     - The test points stay as the plan gives them (220 kOhm and 1.1 MOhm). The pairs are 24 um2 and the mirrors 12 um2, for an offset sigma of 2.4 to 2.6 mV by hand from the kit's mismatch constants. No mismatch run of the window edges was made, because a 30-sample run of the window testbench costs about 30 minutes of CPU.
+     - ``fault_window`` (nominal, every corner), ``window_edge_low`` and ``window_edge_high`` (reported)
+   * - R6-5
+     - The dead-band row's bar was to be set after its run, and the row had no result when no lead settled.
+     - medium
+     - The bar is 1 % of the class peak, set before the run because the 40-point set holds two points that lead by 1 % and the settling testbench must resolve them. The testbench fails when no lead in its list settles.
+     - ``dead_band``
+   * - R6-6
+     - The power claim left out the window pins, which would draw 1.8 uW if they were made by 0.5 uA into resistors from MELVA's supply.
+     - low
+     - None needed. vlo and vhi drive gates only and come from the template source like the other template pins, so no current flows from MELVA's supply into them.
+     - ``power_tt``
+
 Status as landed
 ----------------
 

@@ -1,4 +1,4 @@
-.subckt outdrv vdd vss w cls vbp vcp vbn vcn
+.subckt outdrv vdd vss w cls vbp vcp vbn vcn inhibit
 * the w diode and its copies are pfet_01v8_lvt because a regular pfet diode drops about 1 V at 70 nA at ss_cold,
 * which leaves the winning follower in the wta too little drain voltage above the common node
 * eight diodes and four copies return 35 nA for the whole 70 nA core bias, so the line turns over near 40 nA,
@@ -38,8 +38,11 @@ xinv1p stage1 compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xinv1n stage1 compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv2p stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2n stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 5 pF class line
-xinv3p cls stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5 pF class line, a nor of stage2 and inhibit
+* the series pull-up is twice as wide so the rising edge keeps the speed of the old inverter
+xinv3p_inhibit pullup inhibit vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv3p cls stage2 pullup vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinv3n cls stage2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv3n_inhibit cls inhibit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

@@ -40,7 +40,9 @@ MODEL = "model"
 MODEL_FIGURES = [("offset_sigma_mv", "Bump's own peak-position offset from the seeded runs, sigma", "mV", 4),
                  ("buffer_sigma_mv", "Offset that a buffer gives its four bumps, from the seeded runs, sigma", "mV", 4),
                  ("height_sigma_pct", "Class height from the seeded runs, sigma", "%", 4),
-                 ("excitation2_ratio", "Sensor 2 excitation over the 0.5 uA reference", "", 6)]
+                 ("excitation2_ratio", "Sensor 2 excitation over the 0.5 uA reference", "", 6),
+                 ("dead_band_pct", "WTA dead band, the smallest lead one-hot within 50 us, counted as a miss below it",
+                  "% of peak", 2)]
 # the widest template, so the corners differ most
 CORNER_CELL = 1
 BLOCKS = [("i(vsup_bias)", "bias, reference\nand excitations"), ("i(vsup_buffers)", "buffers"),

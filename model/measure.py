@@ -8,16 +8,24 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LINES = ("v(cls0)", "v(cls1)", "v(cls2)", "v(cls3)")
+FAULT = "v(fault)"
+SUPPLY = "v(vdd)"
+OUTPUTS = LINES + (FAULT,)
+FAULT_LINE = len(LINES)
 SAMPLE_BEFORE_END = 1e-6
 HIGH, LOW = 0.9, 0.1
+# two lines crossing in a hand-over overlap for a fraction of a microsecond on their 5 pF loads
+TRANSITION = 1e-6
+# below this supply no line can be read as high
+SUPPLY_FLOOR = 0.5
 
 
-def read_waves(path):
-    """time and the four class lines from an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_waves(path, columns=LINES):
+    """time and the named columns from an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     text = Path(path).read_text().split("\n")
     names = text[0].split()
-    if len(names) < 5 or names[0] != "time" or any(line not in names for line in LINES):
-        raise ValueError(f"{path}: header needs time and {', '.join(LINES)}")
+    if len(names) < 2 or names[0] != "time" or any(column not in names for column in columns):
+        raise ValueError(f"{path}: header needs time and {', '.join(columns)}")
     rows = [line.split() for line in text[1:] if line.strip()]
     if not rows or any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path}: ragged or empty table")
@@ -25,17 +33,19 @@ def read_waves(path):
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time runs backwards")
-    lines = np.column_stack([table[:, names.index(line)] for line in LINES])
-    return time, lines
+    return time, np.column_stack([table[:, names.index(column)] for column in columns])
 
 
 def read_windows(path):
+    """Windows of a bench sequence; a window expects a class line or, where a sensor is broken, the fault line."""
     windows = json.loads(Path(path).read_text())["windows"]
     for window in windows:
-        accepted = window.get("accepted", [window["expected"]])
-        if not (window["start"] < window["end"] and 0 <= window["expected"] < len(LINES)
-                and isinstance(accepted, list) and window["expected"] in accepted
-                and all(isinstance(k, int) and 0 <= k < len(LINES) for k in accepted)):
+        expected = window["expected"]
+        accepted = window.get("accepted", [expected])
+        close_pair = "accepted" in window
+        if not (window["start"] < window["end"] and isinstance(expected, int) and 0 <= expected <= FAULT_LINE
+                and isinstance(accepted, list) and expected in accepted
+                and all(isinstance(k, int) and 0 <= k < (len(LINES) if close_pair else FAULT_LINE + 1) for k in accepted)):
             raise ValueError(f"{path}: bad window {window}")
     return windows
 
@@ -88,7 +98,7 @@ def count_high(time, lines, vdd, windows):
 
 
 def final_winner(time, lines, vdd, start):
-    """The class whose line is high at the end, -1 unless exactly one is, and when that output settled."""
+    """The line that is high at the end (the fault line counts), -1 unless exactly one is, and when that output settled."""
     window = {"start": start, "end": float(time[-1]), "expected": 0}
     high = high_lines(lines[-1], vdd)
     if len(high) != 1:
@@ -97,18 +107,129 @@ def final_winner(time, lines, vdd, start):
     return high[0], settling_time(time, lines, vdd, window)
 
 
+def logic_levels(lines, supply):
+    """Each line read as high or low against half of the supply at that moment."""
+    supply = np.asarray(supply, dtype=float).reshape(-1, 1)
+    return (lines > supply / 2) & (supply > SUPPLY_FLOOR)
+
+
+def lasting(time, flags):
+    """Keep only the stretches of a flag that last at least one transition time."""
+    kept = np.zeros_like(flags)
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], flags.astype(int), [0]])))
+    for first, after in zip(edges[::2], edges[1::2]):
+        if time[after - 1] - time[first] >= TRANSITION:
+            kept[first:after] = True
+    return kept
+
+
+def most_lines_high(time, lines, vdd, start):
+    """The largest number of lines high together for at least a transition time, from start on."""
+    inside = time >= start
+    t, high = time[inside], logic_levels(lines[inside], vdd)
+    count = high.sum(axis=1)
+    most = 0
+    for level in range(1, lines.shape[1] + 1):
+        if lasting(t, count >= level).any():
+            most = level
+    return most
+
+
+def stray_lines(time, lines, vdd, window):
+    """Lines other than the window's allowed ones that are high for at least a transition time inside it."""
+    inside = (time >= window["start"]) & (time <= window["end"])
+    t, high = time[inside], logic_levels(lines[inside], vdd)
+    allowed = set(window.get("allowed", [])) | set(window.get("accepted", [window["expected"]]))
+    return [k for k in range(lines.shape[1]) if k not in allowed and lasting(t, high[:, k]).any()]
+
+
+def read_events(path):
+    windows = read_windows(path)
+    for window in windows:
+        if window.get("event") not in ("hold", "open", "short", "return"):
+            raise ValueError(f"{path}: window without a known event: {window}")
+        allowed = window.get("allowed", [])
+        if not (isinstance(allowed, list) and all(isinstance(k, int) and 0 <= k <= FAULT_LINE for k in allowed)):
+            raise ValueError(f"{path}: bad allowed lines in {window}")
+    return windows
+
+
+def event_figures(time, lines, vdd, windows):
+    """Worst settling time of each kind of event, in us, and the count of stray lines after breaks and returns.
+
+    A plain step between held points may pass through a third class on its way, as in the settling testbench,
+    so its window counts no strays."""
+    worst, stray = {}, 0
+    for window in windows:
+        seconds = settling_time(time, lines, vdd, window)
+        worst[window["event"]] = max(worst.get(window["event"], 0.0), seconds * 1e6)
+        if window["event"] != "hold":
+            stray += len(stray_lines(time, lines, vdd, window))
+    return worst, stray
+
+
+def first_output(time, lines, supply, expected, start, level):
+    """Time from the last rise of the supply through level until the expected line alone holds high to the end,
+    and whether any line was high after start before that.
+
+    expected is a class line or FAULT_LINE. A run that never settles gives its remaining length."""
+    rises = np.flatnonzero((supply[:-1] < level) & (supply[1:] >= level))
+    if len(rises) == 0 or time[rises[-1]] < start:
+        raise ValueError(f"the supply never rises through {level:.3f} V after {start * 1e6:.1f} us")
+    reference = time[rises[-1] + 1]
+    high = logic_levels(lines, supply)
+    want = np.arange(lines.shape[1]) == expected
+    right = np.all(high == want, axis=1)
+    good = right & (lines[:, expected] > HIGH * supply)
+    if not good[-1]:
+        return float(time[-1] - reference), True
+    bad = np.flatnonzero(~good)
+    settled_at = time[bad[-1] + 1] if len(bad) else time[0]
+    wrong = np.flatnonzero(~right)
+    arrived = time[wrong[-1] + 1] if len(wrong) else time[0]
+    early = bool(np.any(high[(time >= start) & (time < arrived)]))
+    return float(settled_at - reference), early
+
+
+def changes(time, lines, supply, start):
+    """Times any line changes its logic level after start."""
+    inside = time >= start
+    high = logic_levels(lines[inside], supply[inside])
+    return int(np.sum(np.any(high[1:] != high[:-1], axis=1)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the MELVA system benches from their class-line waveforms")
-    parser.add_argument("bench", choices=["agree40", "step", "onehot", "classify"])
+    parser.add_argument("bench", choices=["agree40", "step", "onehot", "classify", "faults", "fault_window", "fault_clear",
+                                          "powerup", "supply_step"])
     parser.add_argument("--waves", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--start", type=float, default=200e-6, help="classify: time of the sensor step (s)")
+    parser.add_argument("--case", type=int, default=0, help="powerup: the case, where SIGNOFF_CASE is not set")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     waves = args.waves or folder / f"{args.bench}.txt"
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    time, lines = read_waves(waves)
+
+    if args.bench in ("powerup", "supply_step"):
+        time, table = read_waves(waves, OUTPUTS + (SUPPLY,))
+        lines, supply = table[:, :-1], table[:, -1]
+        settings = json.loads((ROOT / "benches" / f"{args.bench}_seq.json").read_text())
+        if args.bench == "powerup":
+            case = settings["cases"][int(float(os.environ.get("SIGNOFF_CASE", args.case)))]
+            seconds, early = first_output(time, lines, supply, case["expected"], case["start"], settings["level"])
+            print(f"first_us = {seconds * 1e6:.3f}")
+            print(f"early_lines = {int(early)}")
+            print(f"* {case['what']}")
+        else:
+            expected, start = settings["expected"], settings["start"]
+            at_start = logic_levels(lines_at(time, lines, start)[None], [np.interp(start, time, supply)])[0]
+            wrong = int(not np.array_equal(at_start, np.arange(lines.shape[1]) == expected))
+            print(f"line_changes = {changes(time, lines, supply, start) + wrong}")
+        return 0
+
+    time, lines = read_waves(waves, OUTPUTS)
 
     if args.bench == "classify":
         winner, settle = final_winner(time, lines, vdd, args.start)
@@ -116,8 +237,23 @@ def main(argv=None):
         print(f"settle_us = {settle * 1e6:.3f}")
         return 0
 
+    if args.bench in ("faults", "fault_clear"):
+        windows = read_events(ROOT / "benches" / f"{args.bench}_seq.json")
+        worst, stray = event_figures(time, lines, vdd, windows)
+        for event in sorted(set(worst) - {"hold"}):
+            print(f"{event}_us = {worst[event]:.3f}")
+        print(f"stray_lines = {stray}")
+        print(f"lines_high_max = {most_lines_high(time, lines, vdd, windows[0]['start'])}")
+        return 0
+
     windows = read_windows(ROOT / "benches" / f"{args.bench}_seq.json")
-    if args.bench == "agree40":
+    if args.bench == "fault_window":
+        errors = [w["what"] for w in windows if (FAULT_LINE in high_lines(lines_at(time, lines, w["end"] - SAMPLE_BEFORE_END), vdd))
+                  != (w["expected"] == FAULT_LINE)]
+        print(f"window_errors = {len(errors)}")
+        for what in errors:
+            print(f"* wrong fault line at {what}")
+    elif args.bench == "agree40":
         percent, hits = agreement(time, lines, vdd, windows)
         misses = [w["what"] for w, hit in zip(windows, hits) if not hit]
         print(f"agree_pct = {percent:.3f}")
@@ -131,8 +267,10 @@ def main(argv=None):
         print(f"* slowest: {windows[worst]['what']}")
     else:
         counts = count_high(time, lines, vdd, windows)
+        events = [w for w in windows if "event" in w]
         print(f"lines_high_min = {min(counts)}")
-        print(f"lines_high_max = {max(counts)}")
+        print(f"lines_high_max = {max(max(counts), most_lines_high(time, lines, vdd, windows[0]['start']))}")
+        print(f"stray_lines = {sum(len(stray_lines(time, lines, vdd, w)) for w in events)}")
     return 0
 
 

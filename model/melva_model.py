@@ -12,6 +12,7 @@ from rbf import CLASSES, FEATURES  # noqa: E402
 CELLS = CLASSES * FEATURES
 SPLIT_MAX = 0.3
 SLOPE_RANGE = (0.005, 0.2)
+NO_CLASS = -1
 
 
 class FitError(RuntimeError):
@@ -124,6 +125,7 @@ class Model:
     classes: list
     pins: np.ndarray             # (CLASSES, FEATURES) mean pin voltages
     spread: Spread = field(default=None)
+    dead_band: float = 0.0       # A, a lead below this raises no class line
 
     def currents(self, sensors, rng=None):
         """Class currents at ideal sensor voltages (0.5 uA times each resistance); with rng, one chip and
@@ -148,12 +150,19 @@ class Model:
             for k, klass in enumerate(self.classes)])
 
     def decide(self, sensors, rng=None):
-        """The winner-take-all picks the largest class current."""
-        return np.argmax(self.currents(sensors, rng), axis=1)
+        """The winner-take-all picks the largest class current, and no class (-1) inside its dead band."""
+        return pick(self.currents(sensors, rng), self.dead_band)
 
     def agreement_pct(self, sensors, float_classes, seed):
         decided = self.decide(sensors, np.random.default_rng(seed))
         return float(100.0 * np.mean(decided == np.asarray(float_classes)))
+
+
+def pick(currents, dead_band=0.0):
+    currents = np.atleast_2d(currents)
+    ranked = np.sort(currents, axis=1)
+    winners = np.argmax(currents, axis=1)
+    return np.where(ranked[:, -1] - ranked[:, -2] < dead_band, NO_CLASS, winners)
 
 
 def model_to_dict(model):
@@ -170,4 +179,7 @@ def model_from_dict(data):
     spread["excitation"] = np.array(spread["excitation"], dtype=float)
     if len(classes) != CLASSES or spread["excitation"].shape != (FEATURES,):
         raise ValueError(f"a model needs {CLASSES} classes and {FEATURES} excitation ratios")
-    return Model(classes, np.array(data["pins"], dtype=float), Spread(**spread))
+    dead_band = float(data["dead_band"])
+    if not 0 <= dead_band < min(klass.height for klass in classes):
+        raise ValueError(f"a dead band of {dead_band:.3g} A is negative or above a class height")
+    return Model(classes, np.array(data["pins"], dtype=float), Spread(**spread), dead_band)

@@ -5,18 +5,21 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from melva_model import CELLS, FitError, Model, Spread, fit_class, fit_error_pct, fit_offsets, model_to_dict  # noqa: E402
+import dead_band  # noqa: E402
+from melva_model import (CELLS, NO_CLASS, FitError, Model, Spread, fit_class, fit_error_pct, fit_offsets,  # noqa: E402
+                         model_to_dict)
 from rbf import CASES, CLASSES, EXCITATION, FEATURES, ROOT, V_HIGH, V_LOW, classify, load_classifier, load_points  # noqa: E402
 
 SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
 WTA_DECK = ROOT / "benches" / "model_wta.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
+DEAD_BAND_DECK = ROOT / "benches" / "dead_band.sp"
 SET2000 = CASES / "set2000.csv"
 FIRST_SEED = 101
 SEEDS = 4
@@ -34,6 +37,7 @@ SPAN = 0.6
 EDGE_MARGIN = 0.008
 CURRENTS = [f"i(vmeas{k})" for k in range(CLASSES)]
 BALANCES = ("balance01_pct", "balance23_pct")
+LINES = [f"v(cls{k})" for k in range(CLASSES)]
 FAILED = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector)", re.IGNORECASE | re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -272,6 +276,7 @@ def simulate_all(folder, header, netlist, seeds, jobs):
         runs.append((sweep_folder(folder, seed),
                      compose(title, header, netlist, SWEEP_DECK, seed, sequence_netlist(times, r1, r2, pins, segments))))
     runs.append((folder / "noise", compose("MELVA model buffer noise", header, netlist, NOISE_DECK)))
+    runs.append((folder / "dead_band", compose("MELVA model wta dead band", header, netlist, DEAD_BAND_DECK)))
     in_parallel(runs, jobs)
 
     # the balance points are taken at the class peak of this corner
@@ -304,6 +309,17 @@ def read_printed(folder, names):
     return [printed(text, name, folder) for name in names]
 
 
+def read_dead_band(folder):
+    """The dead band in % of the bench's class peak, with the lines read against the run's own supply."""
+    table = read_table(folder / "dead_band" / "dead_band.txt", LINES + ["v(vddcore)"])
+    lines = np.column_stack([table[name] for name in LINES])
+    try:
+        return dead_band.dead_band(dead_band.lead_times(table["time"], lines, float(table["v(vddcore)"][-1]),
+                                                        dead_band.windows()))
+    except ValueError as error:
+        raise BenchError(f"dead band: {error}") from error
+
+
 @dataclass
 class Fitted:
     model: Model
@@ -311,6 +327,7 @@ class Fitted:
     sweeps: list          # nominal sweeps
     seeds: list
     lag_mv: float
+    dead_band_pct: float
 
 
 def sigma_about(values, centre=0.0):
@@ -343,15 +360,17 @@ def analyse(folder, seeds):
         lags.append(max(s.lag_mv for s in seeded))
         balances += list(np.subtract(read_printed(wta_folder(folder, seed), BALANCES), wta_nominal))
     noise_mv, = read_printed(folder / "noise", ("vn_mv",))
+    band = read_dead_band(folder)
 
     # a pair's balance holds two classes' errors
     spread = Spread(offset=sigma_about(offsets), buffer=sigma_about(buffers), height=sigma_about(heights),
                     wta=sigma_about(balances) / 100 / np.sqrt(2), excitation=ratio,
                     excitation_sigma=sigma_about(np.ravel(ratios)), noise=noise_mv / 1e3)
-    return Fitted(Model(classes, means.copy(), spread), errors, sweeps, list(seeds), max(lags))
+    model = Model(classes, means.copy(), spread, band / 100 * dead_band.PEAK)
+    return Fitted(model, errors, sweeps, list(seeds), max(lags), band)
 
 
-def report(fitted, corner, agree):
+def report(fitted, corner, points, float_classes):
     model, spread = fitted.model, fitted.model.spread
     seeds = fitted.seeds
     listed = (f"{seeds[0]} to {seeds[-1]}" if len(seeds) > 2 and seeds == list(range(seeds[0], seeds[-1] + 1))
@@ -371,6 +390,14 @@ def report(fitted, corner, agree):
     print(f"buffer_sigma_mv = {1e3 * spread.buffer:.4f}")
     print(f"height_sigma_pct = {100 * spread.height:.4f}")
     print(f"excitation2_ratio = {spread.excitation[1]:.5f}")
+    # the same draws decided by a plain argmax, so the cost of the dead band is seen alone
+    decided = model.decide(points, np.random.default_rng(AGREEMENT_SEED))
+    plain = replace(model, dead_band=0.0).agreement_pct(points, float_classes, AGREEMENT_SEED)
+    agree = 100.0 * float(np.mean(decided == float_classes))
+    print(f"* dead band {fitted.dead_band_pct:g} % of the {1e9 * dead_band.PEAK:.1f} nA bench peak "
+          f"({1e12 * model.dead_band:.0f} pA) leaves {np.sum(decided == NO_CLASS)} of {len(points)} points without a class, "
+          f"agreement {agree:.2f} % against {plain:.2f} % by a plain argmax")
+    print(f"dead_band_pct = {fitted.dead_band_pct:g}")
     print(f"fit_err_pct = {max(fitted.errors):.4f}")
     print(f"agree_pct = {agree:.2f}")
 
@@ -405,7 +432,7 @@ def main(argv=None):
     except (BenchError, FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    report(fitted, corner, fitted.model.agreement_pct(points, float_classes, AGREEMENT_SEED))
+    report(fitted, corner, points, float_classes)
     if args.plane:
         print(f"plane_agree_pct = {plane_agreement_pct(fitted.model, args.plane):.2f}")
     return 0
@@ -432,7 +459,7 @@ def write_case(folder, out):
         return 1
     data = {"generated": f"generated by model/model_bench.py --case from a model bench run with seeds "
                          f"{', '.join(map(str, seeds))}; do not edit",
-            "model": model_to_dict(fitted.model), "fit_err_pct": max(fitted.errors)}
+            "model": model_to_dict(fitted.model), "fit_err_pct": max(fitted.errors), "dead_band_pct": fitted.dead_band_pct}
     out.write_text(json.dumps(data, indent=1) + "\n")
     return 0
 

@@ -65,14 +65,23 @@ def alternate(classes):
     return order
 
 
-def check_recipe(sigmas, accuracy, sigma_nat, sigma_max):
-    low, high = 1.1 * sigma_nat, 0.9 * sigma_max
-    problems = []
-    if not np.all((sigmas >= low) & (sigmas <= high)):
-        problems.append(f"trained sigmas {np.round(sigmas * 1e3, 1).tolist()} mV leave {low * 1e3:.1f} to {high * 1e3:.1f} mV")
-    if not ACCURACY_WINDOW[0] <= accuracy <= ACCURACY_WINDOW[1]:
-        problems.append(f"float accuracy {accuracy:.1f} % is outside {ACCURACY_WINDOW[0]:.0f} to {ACCURACY_WINDOW[1]:.0f} %")
-    return problems
+def reachable(sigma_nat, sigma_max):
+    """Widths that the well pins can set with margin at both ends of the width law."""
+    # rounded inward to the microvolt, so the widths stored in classifier.json stay inside too
+    low, high = np.ceil(1.1e6 * sigma_nat) / 1e6, np.floor(0.9e6 * sigma_max) / 1e6
+    if not 0 < low < high:
+        raise ValueError(f"the width law reaches no width: {low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    return low, high
+
+
+def bound(sigmas, low, high):
+    return np.clip(sigmas, low, high)
+
+
+def check_accuracy(accuracy):
+    if ACCURACY_WINDOW[0] <= accuracy <= ACCURACY_WINDOW[1]:
+        return []
+    return [f"float accuracy {accuracy:.1f} % is outside {ACCURACY_WINDOW[0]:.0f} to {ACCURACY_WINDOW[1]:.0f} %"]
 
 
 def write_points(path, points, labels, predicted):
@@ -85,13 +94,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="train the MELVA Gaussian RBF classifier and write its data sets")
     parser.add_argument("--widthlaw", type=Path, default=WIDTHLAW)
     parser.add_argument("--out", type=Path, default=CASES)
+    parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
 
     law = load_widthlaw(args.widthlaw)
-    rng = np.random.default_rng(SEED)
+    low, high = reachable(law["sigma_nat"], law["sigma_max"])
+    rng = np.random.default_rng(args.seed)
 
     train_points, train_labels = draw_set(rng, TRAIN_PER_CLASS)
-    means, sigmas = fit(train_points, train_labels)
+    means, fitted = fit(train_points, train_labels)
+    sigmas = bound(fitted, low, high)
 
     set40_points, set40_labels = draw_set(rng, SET40_PER_CLASS)
     set2000_points, set2000_labels = draw_set(rng, SET2000_PER_CLASS)
@@ -101,8 +113,13 @@ def main(argv=None):
     set2000_float = classify(set2000_points, means, sigmas)
     train_float = classify(train_points, means, sigmas)
 
+    # cost of the bound, on the true labels
     accuracy = 100.0 * np.mean(set2000_float == set2000_labels)
-    problems = check_recipe(sigmas, accuracy, law["sigma_nat"], law["sigma_max"])
+    unbounded = 100.0 * np.mean(classify(set2000_points, means, fitted) == set2000_labels)
+    clipped = int(np.sum(sigmas != fitted))
+    print(f"width bound {low * 1e3:.1f} to {high * 1e3:.1f} mV moves {clipped} of {sigmas.size} widths and costs "
+          f"{unbounded - accuracy:.2f} % of float accuracy ({accuracy:.2f} % against {unbounded:.2f} % unbounded)")
+    problems = check_accuracy(accuracy)
     if problems:
         print("train: " + "; ".join(problems), file=sys.stderr)
         return 1
@@ -113,7 +130,7 @@ def main(argv=None):
     write_points(args.out / "set2000.csv", set2000_points, set2000_labels, set2000_float)
     summary = {
         "generated": HEADER,
-        "seed": SEED,
+        "seed": args.seed,
         "means": np.round(means, 6).tolist(),
         "sigmas": np.round(sigmas, 6).tolist(),
         "float_accuracy_pct": round(accuracy, 2),

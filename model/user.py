@@ -12,9 +12,11 @@ from rbf import EXCITATION, ROOT, load_classifier, resistance  # noqa: E402
 from widthlaw import load_widthlaw  # noqa: E402
 
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "ss_cold": "ss_cold", "ff_hot": "ff_hot"}
-R_RANGE = (300e3, 900e3)
+# a shorted sensor reads about 1 kOhm and an open one 1 GOhm; outside 300k to 900k the fault line rises
+R_RANGE = (1e3, 1e9)
 TEMP_RANGE = (0.0, 70.0)
-SUFFIX = {"": 1.0, "k": 1e3, "meg": 1e6}
+SUFFIX = {"": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+LINE_NAMES = {-1: "no line", 4: "fault"}
 
 
 class UsageError(ValueError):
@@ -22,12 +24,12 @@ class UsageError(ValueError):
 
 
 def ohms(text):
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?|\.\d+)\s*(k|meg)?\s*", str(text).lower())
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?|\.\d+)\s*(k|meg|g)?\s*", str(text).lower())
     if not match:
         raise UsageError(f"resistance {text!r} is not a number of ohms such as 600k")
     value = float(match[1]) * SUFFIX[match[2] or ""]
     if not R_RANGE[0] <= value <= R_RANGE[1]:
-        raise UsageError(f"resistance {text} lies outside 300k to 900k")
+        raise UsageError(f"resistance {text} lies outside 1k to 1g")
     return value
 
 
@@ -97,7 +99,29 @@ def main(argv=None):
     except UsageError as error:
         print(f"melva: {error}", file=sys.stderr)
         return 2
-    return subprocess.run(["signoff", "sim", "signoff/melva.toml", *sim], cwd=ROOT).returncode
+    run = subprocess.run(["signoff", "sim", "signoff/melva.toml", *sim], cwd=ROOT, capture_output=True, text=True)
+    print(run.stdout, end="")
+    print(run.stderr, end="", file=sys.stderr)
+    if run.returncode == 0 and args.bench == "classify":
+        try:
+            print(outcome(run.stdout))
+        except UsageError as error:
+            print(f"melva: {error}", file=sys.stderr)
+            return 1
+    return run.returncode
+
+
+def outcome(printed):
+    """The state of the output lines, in words, from what signoff sim printed for the classify testbench."""
+    winner = re.search(r"\bwinner=(-?\d+)", printed)
+    settle = re.search(r"\bsettle_us=([-+.\deE]+)", printed)
+    if not winner or not settle:
+        raise UsageError("signoff sim printed no winner and settling time")
+    line = int(winner[1])
+    name = LINE_NAMES.get(line, f"cls{line}")
+    if line == -1:
+        return "melva: no line"
+    return f"melva: {name}, settled {float(settle[1]):.1f} us after the step"
 
 
 if __name__ == "__main__":

@@ -8,8 +8,10 @@ import measure
 VDD = 1.8
 
 
-def waves(path, time, lines):
-    header = "time " + " ".join(measure.LINES)
+def waves(path, time, lines, columns=measure.OUTPUTS):
+    if lines.shape[1] < len(columns):
+        lines = np.column_stack([lines, np.zeros((len(time), len(columns) - lines.shape[1]))])
+    header = "time " + " ".join(columns)
     rows = "\n".join(" ".join(f"{v:.9g}" for v in [t, *row]) for t, row in zip(time, lines))
     path.write_text(header + "\n" + rows + "\n")
     return path
@@ -170,3 +172,109 @@ def test_sample_outside_the_run_fails():
     time = np.linspace(0, 100e-6, 11)
     with pytest.raises(ValueError):
         measure.lines_at(time, np.zeros((11, 4)), 200e-6)
+
+
+def test_levels_follow_the_supply_at_each_moment():
+    lines = np.array([[0.5, 0.3], [0.5, 0.9], [0.2, 0.2]])
+    supply = np.array([0.8, 1.6, 0.3])
+    assert measure.logic_levels(lines, supply).tolist() == [[True, False], [False, True], [False, False]]
+
+
+def test_overlap_shorter_than_a_transition_is_not_two_lines():
+    time = np.linspace(0, 100e-6, 10001)
+    lines = one_hot(time, 40e-6, 0, 1)
+    lines[(time >= 39.6e-6) & (time < 40e-6), 1] = VDD
+    assert measure.most_lines_high(time, lines, VDD, 0) == 1
+    lines[(time >= 38e-6) & (time < 40e-6), 1] = VDD
+    assert measure.most_lines_high(time, lines, VDD, 0) == 2
+
+
+def fault_waves(time, events):
+    """Five lines, each (line, from, to) high in that stretch; to of 1 s runs to the end."""
+    lines = np.zeros((len(time), 5))
+    for line, first, last in events:
+        lines[(time >= first) & (time < last), line] = VDD
+    return lines
+
+
+def test_open_event_settles_on_the_fault_line_and_counts_strays():
+    time = np.linspace(0, 200e-6, 20001)
+    window = {"start": 100e-6, "end": 200e-6, "expected": 4, "event": "open", "allowed": [2]}
+    lines = fault_waves(time, [(2, 0, 105e-6), (4, 103e-6, 1.0)])
+    worst, stray = measure.event_figures(time, lines, VDD, [window])
+    assert worst["open"] == pytest.approx(5.0, abs=0.05) and stray == 0
+    assert measure.most_lines_high(time, lines, VDD, 0) == 2
+
+    lines = fault_waves(time, [(2, 0, 101e-6), (0, 101e-6, 130e-6), (4, 125e-6, 1.0)])
+    worst, stray = measure.event_figures(time, lines, VDD, [window])
+    assert worst["open"] == pytest.approx(30.0, abs=0.05) and stray == 1
+
+
+def test_fault_that_falls_while_open_is_the_window():
+    time = np.linspace(0, 200e-6, 20001)
+    window = {"start": 100e-6, "end": 200e-6, "expected": 4, "event": "short", "allowed": [1]}
+    lines = fault_waves(time, [(1, 0, 102e-6), (4, 102e-6, 180e-6), (1, 180e-6, 1.0)])
+    worst, _ = measure.event_figures(time, lines, VDD, [window])
+    assert worst["short"] == pytest.approx(100.0)
+
+
+def test_unknown_event_fails(tmp_path):
+    path = tmp_path / "faults_seq.json"
+    path.write_text(json.dumps({"windows": [{"start": 0, "end": 1e-4, "expected": 4, "event": "cut", "what": "a"}]}))
+    with pytest.raises(ValueError):
+        measure.read_events(path)
+
+
+def ramp(time, start, length, top=VDD):
+    return np.clip((time - start) / length, 0, 1) * top
+
+
+@pytest.mark.parametrize("rise, early", [(150e-6, False), (60e-6, True)])
+def test_first_output_counts_from_the_supply_and_sees_early_lines(rise, early):
+    time = np.linspace(0, 400e-6, 40001)
+    supply = ramp(time, 0, 10e-6)
+    lines = fault_waves(time, [(3, rise, 1.0)])
+    if early:
+        lines[(time >= 30e-6) & (time < 40e-6), 1] = VDD
+    lines = np.minimum(lines, supply[:, None])
+    seconds, seen = measure.first_output(time, lines, supply, 3, 0.0, 1.62)
+    assert seconds == pytest.approx(rise - 9e-6, abs=0.05e-6)
+    assert seen == early
+
+
+def test_first_output_of_the_wrong_line_is_the_rest_of_the_run():
+    time = np.linspace(0, 400e-6, 4001)
+    supply = ramp(time, 0, 10e-6)
+    lines = np.minimum(fault_waves(time, [(2, 150e-6, 1.0)]), supply[:, None])
+    seconds, seen = measure.first_output(time, lines, supply, 4, 0.0, 1.62)
+    assert seconds == pytest.approx(391e-6, abs=0.2e-6) and seen
+
+
+def test_first_output_counts_from_the_last_rise_after_a_cut():
+    time = np.linspace(0, 600e-6, 60001)
+    supply = ramp(time, 0, 10e-6) - ramp(time, 300e-6, 1e-6) + ramp(time, 321e-6, 10e-6)
+    lines = np.minimum(fault_waves(time, [(0, 150e-6, 300e-6), (0, 450e-6, 1.0)]), supply[:, None])
+    seconds, seen = measure.first_output(time, lines, supply, 0, 300e-6, 1.62)
+    assert seconds == pytest.approx(450e-6 - 330e-6, abs=0.05e-6) and not seen
+
+
+def test_supply_that_never_arrives_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(ValueError):
+        measure.first_output(time, np.zeros((101, 5)), np.full(101, 1.0), 0, 0.0, 1.62)
+
+
+def test_changes_count_every_edge_after_the_start():
+    time = np.linspace(0, 100e-6, 1001)
+    supply = np.full(len(time), VDD)
+    lines = fault_waves(time, [(1, 0, 60e-6), (1, 70e-6, 1.0), (2, 60e-6, 70e-6)])
+    assert measure.changes(time, lines, supply, 10e-6) == 2
+    assert measure.changes(time, lines, supply, 65e-6) == 1
+
+
+def test_a_plain_step_may_pass_a_third_class_but_a_return_may_not():
+    time = np.linspace(0, 200e-6, 20001)
+    lines = fault_waves(time, [(2, 0, 110e-6), (0, 110e-6, 114e-6), (1, 114e-6, 1.0)])
+    for event, strays in (("hold", 0), ("return", 1)):
+        window = {"start": 100e-6, "end": 200e-6, "expected": 1, "event": event, "allowed": [2]}
+        assert measure.event_figures(time, lines, VDD, [window])[1] == strays

@@ -3,7 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from melva_model import Cell, FitError, Klass, doublet, fit_class, fit_error_pct, fit_offsets, model_from_dict
+import dead_band
+from melva_model import (NO_CLASS, Cell, FitError, Klass, Model, Spread, doublet, fit_class, fit_error_pct, fit_offsets,
+                         model_from_dict, model_to_dict, pick)
 from model_bench import AGREEMENT_SEED, FAILED, SET2000, BenchError, compose, printed, read_table
 from rbf import CASES, load_points
 
@@ -135,3 +137,47 @@ def test_a_seeded_deck_sets_its_seed_ahead_of_the_header(tmp_path):
     assert ".include ip/bias.spice" not in text and text.count(".end") == 1
     nominal = compose("nominal", "/run/header.spice", "/run/cells.spice", deck)
     assert "seed" not in nominal and "MC_MM_SWITCH" not in nominal
+
+
+def test_pick_gives_no_class_to_a_lead_inside_the_dead_band():
+    nano = 1e-9
+    currents = np.array([[1.0, 20.0, 20.09, 4.0], [1.0, 20.0, 20.11, 4.0], [20.11, 1.0, 4.0, 20.0]]) * nano
+    assert pick(currents, 0.1 * nano).tolist() == [NO_CLASS, 2, 0]
+    assert pick(currents[:, ::-1], 0.1 * nano).tolist() == [NO_CLASS, 1, 3]
+    assert pick(currents).tolist() == [2, 2, 0]
+
+
+def quiet_model(band):
+    """Four classes of one shape, 0 and 1 side by side on x1, and no mismatch or noise."""
+    spread = Spread(offset=0.0, buffer=0.0, height=0.0, wta=0.0, excitation=np.ones(2), excitation_sigma=0.0, noise=0.0)
+    pins = np.array([[0.25, 0.30], [0.35, 0.30], [0.20, 0.44], [0.44, 0.44]])
+    return Model([TRUE] * 4, pins, spread, band)
+
+
+def test_a_point_just_inside_the_dead_band_is_a_miss():
+    # the shapes peak 4 mV above their pins, so 0.304 V ties classes 0 and 1
+    points = np.array([[0.306, 0.297], [0.25, 0.30]])
+    currents = quiet_model(0.0).currents(points)
+    lead = currents[0, 1] - currents[0, 0]
+    assert lead > 0 and np.argmax(currents[0]) == 1
+    assert quiet_model(0.99 * lead).decide(points).tolist() == [1, 0]
+    assert quiet_model(1.01 * lead).decide(points).tolist() == [NO_CLASS, 0]
+    assert quiet_model(0.99 * lead).agreement_pct(points, [1, 0], AGREEMENT_SEED) == 100.0
+    assert quiet_model(1.01 * lead).agreement_pct(points, [1, 0], AGREEMENT_SEED) == 50.0
+
+
+def test_the_case_holds_the_measured_dead_band():
+    data = json.loads(MODEL_CASE.read_text())
+    assert 0 < data["dead_band_pct"] <= max(dead_band.LEADS)
+    assert model_from_dict(data["model"]).dead_band == pytest.approx(data["dead_band_pct"] / 100 * dead_band.PEAK)
+
+
+def test_a_model_without_a_sound_dead_band_fails():
+    data = model_to_dict(quiet_model(1e-10))
+    assert model_from_dict(data).dead_band == 1e-10
+    for wrong in (-1e-10, 1e-6):
+        with pytest.raises(ValueError):
+            model_from_dict(data | {"dead_band": wrong})
+    del data["dead_band"]
+    with pytest.raises(KeyError):
+        model_from_dict(data)

@@ -84,11 +84,38 @@ def test_far_points_pick_the_clearest_corners():
 
 
 def test_committed_sequences_are_what_the_generator_writes(tmp_path, monkeypatch):
-    names = ["agree40", "step", "power", "onehot"]
-    before = {name: (sequences.BENCHES / f"{name}_seq.spice").read_text() for name in names}
-    before["offset"] = (sequences.BENCHES / "offset_seq.spice").read_text()
+    names = [f"{name}_seq.{kind}" for name in ["agree40", "step", "power", "onehot", "faults", "fault_clear", "fault_window",
+                                                "supply_step", "powerup"] for kind in ("spice", "json")] + ["offset_seq.spice"]
+    before = {name: (sequences.BENCHES / name).read_text() for name in names}
     monkeypatch.setattr(sequences, "BENCHES", tmp_path)
     assert sequences.main([]) == 0
     for name in names:
-        assert (tmp_path / f"{name}_seq.spice").read_text() == before[name], name
-    assert (tmp_path / "offset_seq.spice").read_text() == before["offset"]
+        assert (tmp_path / name).read_text() == before[name], name
+
+
+def test_broken_sensor_windows_expect_the_fault_line_and_allow_the_held_class(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequences, "BENCHES", tmp_path)
+    means, sigmas = sequences.load_classifier()
+    sequences.faults(means, sigmas)
+    windows = json.loads((tmp_path / "faults_seq.json").read_text())["windows"]
+    events = [w["event"] for w in windows]
+    assert events == ["hold", "open", "return", "open", "return", "short", "return", "short", "return"]
+    for before, window in zip(windows, windows[1:]):
+        assert window["allowed"] == [before["expected"]]
+        assert (window["expected"] == sequences.FAULT_LINE) == (window["event"] in ("open", "short"))
+    returns = [w["expected"] for w in windows if w["event"] == "return"]
+    assert len(set(returns)) >= 3
+
+
+def test_broken_resistances():
+    point = np.array([0.2, 0.4])
+    assert sequences.broken(0, 0, "open", point) == pytest.approx((1e9, 800e3))
+    assert sequences.broken(0, 1, "short", point) == pytest.approx((400e3, 1e3))
+
+
+def test_window_holds_straddle_the_window_pins():
+    low, high = sequences.V_LOW - 0.030, sequences.V_HIGH + 0.030
+    for point in sequences.RANGE_ENDS:
+        assert all(low < v < high for v in point)
+    for point in sequences.OUTSIDE:
+        assert any(v < low or v > high for v in point)

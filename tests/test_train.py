@@ -1,4 +1,5 @@
 import json
+import re
 
 import numpy as np
 import pytest
@@ -47,15 +48,33 @@ def test_alternate_orders_and_refuses_a_majority():
         train.alternate([0, 0, 0, 1])
 
 
-def test_check_recipe_flags_both_ends():
-    narrow = np.full((4, 2), 0.050)
-    wide = np.full((4, 2), 0.090)
-    good = np.full((4, 2), 0.070)
-    assert train.check_recipe(good, 75.0, 0.050, 0.092) == []
-    assert len(train.check_recipe(narrow, 75.0, 0.050, 0.092)) == 1
-    assert len(train.check_recipe(wide, 75.0, 0.050, 0.092)) == 1
-    assert len(train.check_recipe(good, 69.0, 0.050, 0.092)) == 1
-    assert len(train.check_recipe(good, 86.0, 0.050, 0.092)) == 1
+def test_bound_clips_each_width_to_its_own_end():
+    low, high = train.reachable(0.050, 0.092)
+    assert (low, high) == pytest.approx((0.055, 0.0828))
+    sigmas = np.array([[0.050, 0.070], [0.090, 0.056]])
+    assert train.bound(sigmas, low, high).ravel().tolist() == pytest.approx([0.055, 0.070, 0.0828, 0.056])
+    with pytest.raises(ValueError):
+        train.reachable(0.070, 0.080)
+
+
+def test_check_accuracy_flags_both_ends():
+    assert train.check_accuracy(75.0) == []
+    assert len(train.check_accuracy(69.0)) == 1
+    assert len(train.check_accuracy(86.0)) == 1
+
+
+@pytest.mark.parametrize("seed", [777, 2718, 9001, 31337])
+def test_other_seeds_of_the_recipe_train_inside_the_reachable_range(seed, tmp_path, capsys):
+    assert train.main(["--seed", str(seed), "--out", str(tmp_path)]) == 0
+    law = widthlaw.load_widthlaw()
+    _, sigmas = rbf.load_classifier(tmp_path / "classifier.json")
+    assert np.all(sigmas >= 1.1 * law["sigma_nat"])
+    assert np.all(sigmas <= 0.9 * law["sigma_max"])
+    assert json.loads((tmp_path / "classifier.json").read_text())["seed"] == seed
+    printed = re.search(r"moves (\d) of 8 widths and costs (-?\d+\.\d+) % of float accuracy "
+                        r"\((\d+\.\d+) % against (\d+\.\d+) % unbounded\)", capsys.readouterr().out)
+    assert printed and int(printed[1]) >= 1
+    assert float(printed[2]) == pytest.approx(float(printed[4]) - float(printed[3]), abs=0.006)
 
 
 def test_classify_picks_the_nearest_equal_height_class():

@@ -8,9 +8,11 @@ def test_ohms_reads_suffixes():
     assert user.ohms("600k") == pytest.approx(600e3)
     assert user.ohms("0.45meg") == pytest.approx(450e3)
     assert user.ohms("900000") == pytest.approx(900e3)
+    assert user.ohms("1g") == pytest.approx(1e9)
+    assert user.ohms("1k") == pytest.approx(1e3)
 
 
-@pytest.mark.parametrize("text", ["250k", "901k", "abc", "", "-400k", "6e5"])
+@pytest.mark.parametrize("text", ["999", "0.9k", "1.1g", "abc", "", "-400k", "6e5"])
 def test_ohms_refuses_out_of_range_or_garbled(text):
     with pytest.raises(user.UsageError):
         user.ohms(text)
@@ -46,10 +48,22 @@ def test_start_point_is_the_farthest_mean():
     assert start == pytest.approx([400e3, 400e3])
 
 
-@pytest.mark.parametrize("args", [["classify", "--r1", "1meg"], ["classify", "--corner", "nokit"],
+@pytest.mark.parametrize("args", [["classify", "--r1", "2g"], ["classify", "--corner", "nokit"],
                                   ["bump", "--cell", "9"], ["classify", "--temp", "100"]])
 def test_bad_arguments_run_nothing(args, monkeypatch, capsys):
     monkeypatch.setattr(user.subprocess, "run", lambda *a, **k: pytest.fail("signoff was started"))
     assert user.main(args) == 2
     err = capsys.readouterr().err.strip()
     assert err.startswith("melva: ") and "\n" not in err
+
+
+@pytest.mark.parametrize("printed, words", [("classify tt: winner=2, settle_us=18.85", "melva: cls2, settled 18.9 us after the step"),
+                                            ("classify tt: winner=4, settle_us=3.5", "melva: fault, settled 3.5 us after the step"),
+                                            ("classify tt: winner=-1, settle_us=100", "melva: no line")])
+def test_outcome_names_the_line(printed, words):
+    assert user.outcome(printed) == words
+
+
+def test_outcome_without_figures_fails():
+    with pytest.raises(user.UsageError):
+        user.outcome("classify tt: the post of bench classify exited with 1")

@@ -1,0 +1,16 @@
+MELVA return of a sensor broken for 1 ms onto low-current points
+.include ip/melva.spice
+.include ip/bump_array.spice
+.include benches/fault_clear_seq.spice
+.include benches/world.spice
+
+xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vlo vhi cls0 cls1 cls2 cls3 fault melva
+
+.tran 0.5u {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata fault_clear.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault)
+.endc

@@ -1,18 +1,36 @@
 # MELVA
 
-MELVA is a two-sensor analog classifier front end on SKY130 for a battery-powered IoT node. It reads two resistive sensors and raises exactly one of four class lines, so the node's microcontroller and radio can sleep until the class changes. It works in weak inversion from one supply of 1.62 to 1.98 V over 0 to 70 C and draws about 4.5 uW at the typical corner.
+MELVA is a two-sensor analog classifier front end on SKY130 for a battery-powered IoT node. It reads two resistive sensors and raises exactly one of four class lines, so the node's microcontroller and radio can sleep until the class changes. A fifth line, fault, is raised instead when a sensor is open or shorted. It works in weak inversion from one supply of 1.62 to 1.98 V over 0 to 70 C and draws about 4.6 uW at the typical corner.
 
 Each class is a Gaussian radial basis function of the two sensor voltages. A class cell is the product of two bulk-controlled bump circuits, one per sensor, and a winner-take-all picks the largest class current. The width of each bump is set by the voltage between two n-wells, vw and the shared fixed well vfw, through the body effect of a doublet of differential pairs. That is the technique that sets this design apart.
 
 ```
 iref ─► bias ─┬─ 0.5 uA ─► s1 ─► buffer ─► x1 ──┐          vr0..7, vw0..7, vfw
    (0.5 uA)   ├─ 0.5 uA ─► s2 ─► buffer ─► x2 ──┤               │
-              │                                 ▼               ▼
+              │          │  (clamped on vhi)    ▼               ▼
               ├─ vbn, vcn, vbp, vcp ─────► bump_array: 4 class cells, 2 bumps each
-              │                                 │ ic0..3 (sink currents)
-              │                                 ▼
-              └─────────────► wta: PMOS input mirrors, NMOS Lazzaro core ─► outdrv ×4 ─► cls0..3
+              │          │                      │ ic0..3 (sink currents)
+              │          │                      ▼
+              │          │            wta: PMOS input mirrors, NMOS Lazzaro core ─► outdrv ×4 ─► cls0..3
+              │          │                                                              ▲ inhibit
+              │          ▼                                                              │
+              └─► window: s1, s2 against vlo, vhi ─► outside ─► ready: supply detector, ─┴─► fault
+                                                                 power-up and class timers
 ```
+
+### Outputs in every state
+
+At any moment exactly one of these holds: one class line is high, the fault line is high with every class line low, or every line is low. Two lines are never high together.
+
+| State | Class lines | fault |
+|---|---|---|
+| Both sensors in range, settled | the winning class high | low |
+| A sensor open or shorted (its node outside vlo to vhi) | all low | high |
+| Power-up, until the hold ends | all low | low |
+| A sensor back in range, until the class timer ends | all low | low |
+| A tie inside the winner-take-all's dead band | all low | low |
+
+The window comparators (`window`) compare both sensor nodes with vlo (120 mV) and vhi (480 mV), 30 mV outside the sensor range, with about 6 mV of hysteresis. The hold (`ready`) contains a supply detector that trips near 1.4 to 1.5 V, a power-up timer of about 115 us started by it, and a class timer of about 30 us, restarted by the end of the power-up hold and by every return of a sensor into range. The fault line follows the window once the power-up hold has ended. The class lines are released when the class timer has run out, so a returning sensor never shows the class that the broken one left behind. Each buffer has a long clamp device beside its input on vhi, which holds its output near 0.7 to 0.9 V while its sensor is open, so the chain restarts from a nearby level when the sensor returns.
 
 ## Results
 

@@ -20,7 +20,23 @@ The bias block mirrors the 0.5 uA reference into both sensor pins, so each senso
 
 The bump array holds four class cells of two bumps each. The first bump of a class compares x1 with its mean pin and the second compares x2 with its own, and the first bump's output current is the second bump's input current, so the class current is the product of the two bump shapes. A bump is a doublet of differential pairs whose wells sit at vw and at the shared fixed well vfw, and its width follows vw minus vfw through the body effect. Bump cell numbers follow cell = 2 × class + sensor, so cells 0, 2, 4 and 6 read sensor 1 and cells 1, 3, 5 and 7 read sensor 2. Each first bump is fed 40 nA, which is the class current at both peaks.
 
-The winner-take-all mirrors the four class currents into a Lazzaro core and passes the whole core bias to the largest. Each line driver compares its share of that bias with a fixed threshold and drives its class line to vdd or vss. With a clear winner exactly one line is high.
+The winner-take-all mirrors the four class currents into a Lazzaro core and passes the whole core bias to the largest. Each line driver compares its share of that bias with a fixed threshold and drives its class line to vdd or vss. With a clear winner exactly one line is high. Two classes that lead each other by less than the dead band split the core bias below the drivers' threshold, and then no line is high (``dead_band`` row, at most 1 % of the class peak).
+
+### Fault line and power-up hold
+
+Four subthreshold comparators in the window block compare s1 and s2 with vlo and vhi. An open sensor pulls its node toward vdd and a shorted one toward vss, and either raises the fault line within about 2.5 us. While fault is high every class line is held low through the drivers' inhibit input, and fault itself is taken from the inhibit net, so a class line has fallen before fault rises. The comparators have about 6 mV of hysteresis, so the fault clears about 6 mV inside the window.
+
+The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips near 1.5 V on a rising supply and releases well below 1.62 V on a falling one. It starts the power-up timer (about 125 us), whose end releases the fault line and starts the class timer (about 33 us). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 33 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply.
+
+While its sensor is open, each buffer holds its output near 0.7 to 0.9 V through a long device beside its input pair whose gate is on vhi, so the chain restarts from near the range when the sensor returns.
+
+| State | Class lines | fault |
+|---|---|---|
+| Both sensors in range, settled | the winning class high | low |
+| A sensor open or shorted | all low | high |
+| Power-up, until the hold ends | all low | low |
+| A sensor back in range, until the class timer ends | all low | low |
+| A tie inside the dead band | all low | low |
 
 The model in `model/melva_model.py` describes a class current as I = H g1 g2 + P g2 + F, where g1 and g2 are the doublet shapes of the two bumps (each 1 at its peak), H is the class height, P the first bump's floor passed on by the second, and F the floor on the class node (leakage and what the doublet leaves of the far tails). Its parameters are fitted per class and corner to whole-circuit transistor sweeps, its mismatch to seeded runs of the same circuit, and its noise to a `.noise` run of the buffer.
 
@@ -37,7 +53,10 @@ The ports are those of `.subckt melva` in the top-level netlist.
 | vr0 to vr7 | analog input | Template mean of bump cell 0 to 7, in volts on the sensor node |
 | vw0 to vw7 | analog input | Template width of bump cell 0 to 7, a well voltage between vfw and 1.62 V |
 | vfw | analog input | Fixed well shared by all eight bumps, 1.28 V |
+| vlo | analog input | Lower window edge on the sensor nodes, 120 mV |
+| vhi | analog input | Upper window edge on the sensor nodes, 480 mV, also the buffers' clamp level |
 | cls0 to cls3 | digital output | Class lines, high for the winning class |
+| fault | digital output | High while a sensor node lies outside vlo to vhi (an open or shorted sensor) |
 
 The template pins drive transistor gates and n-wells, so they draw only leakage. Every testbench drives them through 20 kΩ and 1 pF, the model of the template DAC.
 
@@ -53,7 +72,8 @@ The template pins drive transistor gates and n-wells, so they draw only leakage.
 | Template mean vr | 150 | | 450 | mV |
 | Template well vw | vfw | | 1.62 | V |
 | Fixed well vfw | | 1.28 | | V |
-| Class line load (as characterised) | | 5 | | pF |
+| Class and fault line load (as characterised) | | 5 | | pF |
+| Window pins vlo, vhi | | 0.12, 0.48 | | V |
 
 The sign-off corners tie process to supply and temperature.
 

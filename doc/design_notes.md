@@ -40,6 +40,20 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **Gain-1 mirror at w=4 l=2 missed the class-height target.** The first gain-1 mirror used w=4 l=2 units to keep the class node light. Its class-height sigma is 5.2 % at tt and 5.6 % at ss_cold against 5 %, from 400 seeded mismatch runs of the mirror alone on the review's own decks. w=4 l=4 units bring it to about 4 % at ss_cold there, and cost 0.1 us of settling (``step``, ss_cold, schematic).
 
+## Sensor window, power-up hold and outputs
+
+**A broken sensor read as a class.** With sensor 1 opened (1 GOhm, its node pulled to vdd by the excitation) or shorted (1 kOhm) and sensor 2 at class 0's mean, class 0's line was high and steady at tt and ss_cold on the signed-off circuit, and with sensor 1 opened for 300 us class 1's line was high for 55 to 67 us before class 0 came back (scratch testbench, every corner, extracted array). The chain only sees the buffered sensor voltage, and a node at either rail still leaves one class with the largest current. The window comparators now raise the fault line and inhibit every class line while either node lies outside vlo to vhi.
+
+**Every line high at power-up.** After a 10 us supply ramp all four class lines were high together and two or more stayed high until 54 us at tt, because the line drivers' thresholds and the core bias come up with the reference while the inverters already have supply. The class-line drivers now end in a NOR with inhibit, and the hold block keeps inhibit high until its supply detector has tripped and both timers have run out.
+
+**A returning sensor showed the class that the broken one left.** Without a hold, the class line after a return settled 18.8 to 23.0 us after a return onto a class mean, but 34.1 us at tt and 35.2 us at ff_hot after a 1 ms open returning onto the settling testbench's low-current points, and the stale class stayed high until then (``fault_clear`` with the window and hold replaced by stubs, schematic). The open buffer's output sat near vdd minus a PMOS gate drop (1.03 V at tt, 1.28 V at ff_hot) and slewed back at about 50 mV/us. A winner detector cannot tell the old winner from the new, so the class lines are released by a class timer that restarts whenever a sensor returns. Each buffer also has a long clamp device (five w = 1, l = 20 um pfets in series) beside its input, with its gate on vhi, which holds the output at 0.69 V (ss_cold) to 0.87 V (ff_hot) during an open. The return with the clamp settled in 26.5 us at ff_hot, and the clamp moves the follower output at 450 mV by 0.8 to 1.2 mV (scratch follower testbench, every corner, schematic), which the agreement rows absorb (``agree40`` 95 % at tt, ``step`` 30.7 us at ss_cold with the clamp).
+
+**False fault 17 us after a return at ff_hot.** With the first window comparators, sensor 2 returning from a 1 ms open to 152 mV raised the fault line again for 4.2 us, 17 us after the return, which restarted the class timer and put the class line at 50.1 us (``fault_clear``, ff_hot, schematic). Each pair's n-well sat on its common source, so the sensor gate's fall of 1.8 V coupled through the gate-to-well capacitance of the off device and pulled the common node down, and the 10 nA tail needed about 17 us to recharge it, while the vlo pair briefly steered its current to the sensor side. The vlo pairs have headroom for their wells on vdd and now sit there, and the same return gives one clean fault edge and the class line at 29.8 us (``fault_clear``, ff_hot, schematic). The vhi pairs keep their wells on the common source, because at ss_cold their common node sits only 0.2 V below the supply.
+
+**Window edges lagged by several millivolts.** The first window testbench ramped the sensors at 0.5 mV/us, and the edges read 16 to 19 mV of hysteresis against about 6 mV at rest, because a comparator on a 10 nA tail decides slowly near its threshold. The testbench now crosses each edge at 0.04 mV/us, which leaves a lag of 0.8 to 1.7 mV.
+
+**Window current of 56.6 nA at ff_hot.** Minimum-length logic gates in the window leaked about 2 nA each at ff_hot. The gates are l = 0.5 um, and the block draws 40.9 nA at every corner (``window``, schematic).
+
 ## Testbenches
 
 **DC sweeps need gmin stepping at almost every point.** Under the simulator settings that signoff uses, a DC sweep of the bump needs dynamic gmin stepping at most points, about 0.1 s a point with the bias block attached. ``widthlaw`` took 7 minutes at tt with 4 mV steps, and a 30-sample ``offset`` DC sweep would have taken about 25 minutes at tt. ``widthlaw`` now steps 10 mV with a sample on each mean, and ``offset`` ramps the sensor node up and down in a transient and averages the two peak positions, which cancels the ramp lag (about 7 mV each way at tt). It runs 30 samples at tt in under 2 minutes.
