@@ -18,7 +18,7 @@ csensor2 s2 0 2p
 * the width pins come from the template DAC, the mean pins from the sequence, which moves the
 * mean of the bump that is not swept onto the held sensor so that it sits on its peak
 xtemplates unused0 unused1 unused2 unused3 unused4 unused5 unused6 unused7
-+ vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw unused_vlo vhi templates
++ vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 vfw vlo vhi templates
 rdac_vr0 dac_vr0 vr0 20k
 rdac_vr1 dac_vr1 vr1 20k
 rdac_vr2 dac_vr2 vr2 20k
@@ -42,6 +42,8 @@ vsup_buffers vdd vdd_buffers 0
 vsup_array vdd vdd_array 0
 vsup_wta vdd vdd_wta 0
 vsup_drivers vdd vdd_drivers 0
+vsup_window vdd vdd_window 0
+vsup_ready vdd vdd_ready 0
 xbias vdd_bias 0 iref s1 s2 vbp vcp vbn vcn bias
 xbuf1 vdd_buffers 0 vbp s1 x1 x1 vhi buffer
 xbuf2 vdd_buffers 0 vbp s2 x2 x2 vhi buffer
@@ -56,6 +58,12 @@ xdrv0 vdd_drivers 0 w0 cls0 vbp vcp vbn vcn 0 outdrv
 xdrv1 vdd_drivers 0 w1 cls1 vbp vcp vbn vcn 0 outdrv
 xdrv2 vdd_drivers 0 w2 cls2 vbp vcp vbn vcn 0 outdrv
 xdrv3 vdd_drivers 0 w3 cls3 vbp vcp vbn vcn 0 outdrv
+* the window and the hold draw from the same rails; the drivers' inhibit stays low so the class lines show
+xwindow vdd_window 0 s1 s2 vlo vhi vbp vcp vbn vcn outside window
+xready vdd_ready 0 vbp vcp vbn vcn outside fault inhibit ready
+cwire_outside outside 0 10f
+cwire_inhibit inhibit 0 20f
+cline_fault fault 0 5p
 cwire_ic0 ic0 0 15f
 cwire_ic1 ic1 0 15f
 cwire_ic2 ic2 0 15f
@@ -75,7 +83,7 @@ cline3 cls3 0 5p
 
 .save v(s1) v(s2) v(r1ctl) v(r2ctl) v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3)
-+ i(vsup_bias) i(vsup_buffers) i(vsup_array) i(vsup_wta) i(vsup_drivers)
++ i(vsup_bias) i(vsup_buffers) i(vsup_array) i(vsup_wta) i(vsup_drivers) i(vsup_window) i(vsup_ready)
 .tran 0.5u {tstop}
 
 .control
@@ -85,6 +93,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_sweep.txt v(s1) v(s2) v(r1ctl) v(r2ctl) v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3)
-+ i(vsup_bias) i(vsup_buffers) i(vsup_array) i(vsup_wta) i(vsup_drivers)
++ i(vsup_bias) i(vsup_buffers) i(vsup_array) i(vsup_wta) i(vsup_drivers) i(vsup_window) i(vsup_ready)
 .endc
 .end

@@ -12,7 +12,10 @@ bdrive drive 0 v=v(vr)*v(sense)
 xoutp outside drive vr vr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xoutn outside drive 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire_outside outside 0 10f
-cwire_rails vbp 0 30f
+cwire_vbp vbp 0 30f
+cwire_vcp vcp 0 30f
+cwire_vbn vbn 0 30f
+cwire_vcn vcn 0 30f
 xdut vr 0 vbp vcp vbn vcn outside fault inhibit ready
 cfault fault 0 5p
 cinhibit inhibit 0 50f
@@ -34,13 +37,13 @@ vreadyb vrb 0 pwl(0 0 10u {vdd})
 vsenseb senseb 0 0
 xb vddb vrb senseb faultb inhibitb rig
 
-* rig c: 1 ms ramp, then a slow fall to 1 V over 2 ms for the falling trip
-vsupc vddc 0 pwl(0 0 1m {vdd} 1.4m {vdd} 3.4m 1)
-vreadyc vrc 0 pwl(0 0 1m {vdd} 1.4m {vdd} 3.4m 1)
+* rig c: 1 ms ramp, then a slow fall to 1 V over 10 ms for the falling trip
+vsupc vddc 0 pwl(0 0 1m {vdd} 1.4m {vdd} 11.4m 1)
+vreadyc vrc 0 pwl(0 0 1m {vdd} 1.4m {vdd} 11.4m 1)
 vsensec sensec 0 1
 xc vddc vrc sensec faultc inhibitc rig
 
-.tran 0.1u 3.4m 0 0.2u uic
+.tran 0.1u 11.4m 0 0.5u uic
 
 .control
 set num_threads=1
@@ -67,6 +70,8 @@ let t_rearm_us = (t_rearm - t_out_fall)*1e6
 let fault_rise_ns = (t_fault_rise - t_out_rise)*1e9
 let fault_lag_ns = (t_fault_rise - t_inhibit_rise)*1e9
 let fault_fall_ns = (t_fault_fall - t_out_fall)*1e9
+meas tran fault_edge_ns trig v(faulta) val=0.2 rise=1 td=240u targ v(faulta) val=1.4 rise=1 td=240u
+let fault_edge_ns = fault_edge_ns*1e9
 
 * rig a, 2 us outside pulse
 meas tran t_out_fall2 when v(xa.outside)=0.8 fall=2
@@ -108,7 +113,7 @@ let t_class_slow_us = (t_armed_slow - t_released_slow)*1e6
 meas tran trip_fall_v find v(vrc) when v(xc.xdut.ok)=0.7 fall=1 from=1.4m
 
 print trip_rise_v t_hold_us t_class_us fault_early_max_v inhibit_early_drop_v
-print t_rearm_us t_rearm_short_us fault_rise_ns fault_lag_ns fault_fall_ns
+print t_rearm_us t_rearm_short_us fault_rise_ns fault_lag_ns fault_fall_ns fault_edge_ns
 print i_ready_na ok_step_min_v fault_step_max_v inhibit_step_max_v
 print ok_cut_max_v released_cut_max_v t_hold_cut_us inhibit_cut_drop_v
 print fault_at_release_us inhibit_b_drop_v

@@ -367,7 +367,7 @@ The plan that released the class lines by a class timer instead of a winner dete
 Status as landed
 ----------------
 
-The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics, and from ``signoff run signoff/bump_array.toml``. The model's figures come from the Python model fitted at each corner to the ``model`` testbench's own runs in the same sign-off run.
+The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics, and from ``signoff run signoff/bump_array.toml``. The ``model`` testbench failed in that run (its sweep deck lacked the window and hold netlists), so the model's figures come from ``signoff sim signoff/melva.toml model`` at each corner after that fix, the Python model fitted to the testbench's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -376,21 +376,21 @@ The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, s
    * - Case
      - Result
    * - DR-1
-     - ``agree40`` 95 % and ``step`` 30.4 us at ss_cold. The class nodes sit at 0.59 V or more at every corner (``step``, class_node_headroom row).
+     - ``agree40`` 95 % and ``step`` 30.7 us at ss_cold. The class nodes sit at 0.59 V or more at every corner (``step``, class_node_headroom row).
    * - DR-2
      - iref_headroom met, 0.61 V at ss_cold.
    * - DR-3, DR-6
-     - Natural width 51.3 mV and widest width 90.5 mV at tt. ``bump_offset`` 3.22 mV sigma over 30 samples at tt on the extracted array. The mapping test refuses templates outside the measured range.
+     - Natural width 51.3 mV and widest width 90.5 mV at tt. ``bump_offset`` 3.98 mV sigma over 30 samples at tt on the extracted array. The mapping test refuses templates outside the measured range.
    * - DR-4
      - Peak gain 0.997 to 1.038 over the legal ranges at every corner, spread 0.017 %.
    * - DR-5
      - Trained widths 57.1 to 68.3 mV inside 56.5 to 81.4 mV. Float accuracy 72.7 %.
    * - DR-7, S-2, R2-1, R3-2
-     - ``settle`` met at every corner (30.4 us at ss_cold, 27.6 us at tt, 24.9 us at ff_hot), with every step gating, the close calls included.
+     - ``settle`` met at every corner (30.7 us at ss_cold, 27.8 us at tt, 25.0 us at ff_hot), with every step gating, the close calls included.
    * - DR-8
      - wta_overshoot 7.0 % at most.
    * - DR-9, R2-7, R3-7, R3-8
-     - The model fits the doublet's closed form per bump and corner, with the largest class-current error 3.28 % of peak at ss_cold (``model_fit``). It draws offsets, class heights, WTA balances and excitation ratios from four seeded whole-circuit runs at each corner and agrees 97.50 % at ff_hot, its worst corner (``model_agreement``). Sensor 2's excitation built from 44 of 50 units gives 85.5 % at every corner and is caught (``excitation2_short``). One corner costs about 6 minutes of CPU, three runs at a time.
+     - The model fits the doublet's closed form per bump and corner, with the largest class-current error 3.24 % of peak at ss_cold (``model_fit``). It draws offsets, class heights, WTA balances and excitation ratios from four seeded whole-circuit runs at each corner and agrees 97.35 % at ff_hot, its worst corner (``model_agreement``). Sensor 2's excitation built from 44 of 50 units gives 85.5 % at every corner and is caught (``excitation2_short``). One corner costs about 6 minutes of CPU, three runs at a time.
    * - S-1, R2-3
      - One line high at every held point in 10 mismatch samples at tt (``onehot``). No time with two lines high in the near ties at any corner (``wtastep``).
    * - S-3, R2-9
@@ -400,16 +400,32 @@ The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, s
    * - R2-4
      - lvt w diode, 635 mV of drain voltage at ss_cold (wta_headroom row).
    * - R2-5, R2-10, R3-1
-     - Gain 1 with a 40 nA class peak, 4.53 uW in all at tt.
+     - Gain 1 with a 40 nA class peak, 4.61 uW in all at tt with the window and the hold.
    * - R2-8
      - Each doublet well is drawn in common centroid with dummies, and the array passes DRC and LVS in its own configuration.
    * - R2-6
-     - The half tails match to about 3 % sigma each. The offset row holds at 3.22 mV.
+     - The half tails match to about 3 % sigma each. The offset row holds at 3.98 mV.
    * - R2-11
      - Far points are the two clearest corners of the plane.
    * - R3-3, R3-4, R3-5, R3-6
      - As in their rows above. ``make budget`` shows the follower error's cost, 0.7 to 0.8 % of float agreement.
-   * - R4-1
-     - Open as stated above.
+   * - R4-1, R5-5
+     - ``dead_band`` 0.25 % of peak at every corner, under its 1 % bar. The model reads it and leaves 2 to 3 of the 2,000 points without a class, and agrees 97.45 % at tt.
+   * - R5-1
+     - Training bounds each width to 56.5 to 81.4 mV; the four other seeds train, at -0.35 to +0.15 % of float accuracy (pytest). ``make templates-check`` passes and the committed data set is unchanged.
+   * - R5-2, R5-9
+     - The Makefile makes ``build/venv`` on first use and puts it first on PATH; the CI script calls ``make test`` alone.
+   * - R5-3, R5-7, R6-3
+     - ``powerup_quiet`` 0 lines at every corner and case (10 us and 1 ms ramps, 20 us cut, sensor 1 open or shorted), ``powerup_time`` 202 us at most (ss_cold, 10 us ramp). ``supply_step`` 0 changes at every corner.
+   * - R5-4, R6-4
+     - ``fault_open`` 2.09 us and ``fault_short`` 2.37 us at most, ``fault_window`` 0 wrong holds at every corner. Window edges 118.8 to 119.1 mV and 480.9 to 481.2 mV, nominal.
+   * - R5-6, R6-1
+     - ``fault_return`` 40.5 us and ``fault_clear`` 38.7 us at most (ss_cold), with no stray line. The class timer reads 32.2 to 33.4 us.
+   * - R5-8, R6-2
+     - ``fault_onehot`` at most 1 line at any moment, ``fault_stray`` 0 at every corner, ``onehot_stray`` 0 and ``onehot_many`` 1 in all 10 samples at tt.
+   * - R6-5
+     - ``dead_band`` as above, its bar set before the run.
+   * - R6-6
+     - ``power_tt`` 4.61 uW with the window pins driven by the template source.
    * - R4-2
      - Class height from the WTA mirror and core 3.0 to 3.4 % sigma (``make budget``).

@@ -1,9 +1,9 @@
 .subckt ready vdd vss vbp vcp vbn vcn outside fault inhibit
 
-* supply divider
-* each nfet sits in its own p-well (deep n-well) with body on source, so all six split vdd equally
-* the dc chain only carries picoamps, so the mim pairs set the taps during ramps and steps,
-* each pair sized in the tap's ratio less the gate load on that tap
+* supply taps
+* each divider nfet sits in its own p-well with body on source, so the six split vdd equally.
+* the chain only carries picoamps, and the mim pairs hold the taps through ramps and steps.
+* each pair is in its tap's ratio, corrected for the gate load on that tap
 xdiv1 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiv2 tap2 tap2 tap1 tap1 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiv3 tap3 tap3 tap2 tap2 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,69 +17,71 @@ xtap2down tap2 vss sky130_fd_pr__cap_mim_m3_1 w=14.27 l=14.27
 xtap3up vdd tap3 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xtap3down tap3 vss sky130_fd_pr__cap_mim_m3_1 w=12.69 l=12.69
 
-* rising trip, powered only while ok is low
-* a w=2 l=2 chain holds tap2 at vdd/3 against its gate load while the rising comparison is live
-xriseswitch risetop okd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrise3 risetop risetop risemiddle risemiddle sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrise2 risemiddle risemiddle tap2 tap2 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrise1 tap2 tap2 risebottom vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrisebottom risebottom okn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rising trip, live only while ok is low
+* w=2 l=2 chain, stiff enough to hold tap2 at vdd/3 against the gate load of the comparison
+xchainswitch chaintop okdrive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchain3 chaintop chaintop chainmiddle chainmiddle sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchain2 chainmiddle chainmiddle tap2 tap2 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchain1 tap2 tap2 chainbottom vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchainbottom chainbottom okn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/3 vdd on four pfets against 1/3 vdd on seven nfets trips near 1.4 V at every corner.
+* the ratio's ptat term cancels the threshold spread between ss at 0 C and ff at 70 C.
+* the switches sit on the compare side so that the idle pair adds no load there
+xriseupswitch compare okdrive riseup vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xriseup1 riseup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xriseup2 riseup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xriseup3 riseup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xriseup4 riseup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedownswitch compare okn risedown vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown1 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown2 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown3 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown4 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown5 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown6 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrisedown7 risedown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* rising comparison, 2/3 vdd on the pfets against 1/3 vdd on the nfets
-* seven nfets against four pfets put the trip near 1.44 V, and the pair's ptat term cancels most of the threshold
-* spread between ss at 0 C and ff at 70 C; the switches sit on the compare side
-* so that the disabled pair adds no load to compare, and l=1 keeps their leakage off it
-xpullupswitch compare okd pullup vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpullup1 pullup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpullup2 pullup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpullup3 pullup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpullup4 pullup tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldownswitch compare okn pulldown vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown1 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown2 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown3 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown4 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown5 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown6 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown7 pulldown tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* falling trip
+* 1/2 vdd on the pfet against 1/6 vdd on two nfets trips near 1.32 V with tens of picoamps.
+* the cascodes raise the gain so that compare swings within 40 mV of supply
+xfallup fallup tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfallupcas compare tap3 fallup vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfalldowncas compare tap2 falldown vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfalldown1 falldown tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfalldown2 falldown tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* falling comparison, 1/2 vdd on the pfet against 1/6 vdd on the nfet, tens of picoamps at the trip
-* cascodes on tap3 and tap2 give compare enough gain to swing within a few tens of millivolts of supply
-xhold holdhigh tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xholdcas compare tap3 holdhigh vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreleasecas compare tap2 releaselow vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrelease1 releaselow tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrelease2 releaselow tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ok and okn
+* ok
+* lvt pull-ups keep okn and the reset nets defined down to about 0.6 V
 xverdictp verdict compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xverdictn verdict compare vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xokp1 okpull verdict vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xokp2 ok restart okpull vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xokp1 okstack verdict vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xokp2 ok restart okstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xokn1 ok verdict vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xokn2 ok restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokcap ok vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xokn2 ok restart vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokc ok vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xoknp okn ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoknn okn ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xokdp okd okn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xokdn okd okn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokdrivep okdrive okn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xokdriven okdrive okn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* restart hold
-* a cut of vdd leaves about 0.4 V on compare, which would read as ok while the supply returns.
-* settle is charged only once vdd passes a pfet threshold and is drained into the collapsed supply,
-* so restart holds ok low and clears compare, the hold latch and released while vdd comes back
+* restart
+* a supply cut leaves about 0.4 V on compare and on the latches, which would read as ok and released
+* while vdd returns. settle charges only above a pfet threshold and drains into the collapsed supply,
+* so restart holds ok low and clears compare, the hold latch and released until then
 xsettlecharge settle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* w=4 drains settle below 0.2 V within a 20 us cut at ss 0 C
 xsettledrain settle settle vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsettlecap settle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* w=4 lifts restart from about 0.6 V at ss 0 C with that charge left on settle
 xrestartp restart settle vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrestartn restart settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear compare restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdclear holdmark restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreleasedclear released restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdclear holdmark restart vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreleasedclear released restart vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rails formed
-* a unit source lifts railsup against the tap1 keeper only once the bias rails are up, and the hold timer
-* stays in reset until then, so charge coupled onto it while the rails form cannot end the hold
+* railsup rises against the tap1 keeper only once the unit source conducts, and the hold timer stays
+* reset until then, so charge coupled in while the bias block starts cannot end the hold
 xrailssrc railssrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrailssrccas railsup vcp railssrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrailskeeper railsup tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -90,61 +92,60 @@ xrailslown railslow railsup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218
 xformedp formed railslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xformedn formed railslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold reset, while ok is low or the rails are not formed
-xholdresetp1 holdreset okd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold reset
+xholdresetp1 holdreset okdrive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdresetp2 holdreset formed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdresetn1 holdreset okd holdresetn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xholdresetn2 holdresetn formed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xholdresetn1 holdreset okdrive holdresetstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xholdresetn2 holdresetstack formed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * power-up timer
-* the unit source charges holdcap through a wide diode, and holdsense takes over the current once
-* holdtop reaches a pfet threshold above the diode, so the threshold is a pfet less an nfet voltage.
-* the w=0.42 l=20 sense device leans the threshold up at ff 70 C and down at ss 0 C,
-* which offsets most of the mim corner (+11.5 % at ss, -11 % at ff)
+* the unit source charges holdcap through the wide diode until holdsense takes its current,
+* so the threshold is a pfet voltage less an nfet voltage and does not follow vdd.
+* the narrow w=0.42 sense pfet leans that threshold down at ss 0 C and up at ff 70 C,
+* against the mim corners (+11.5 % at ss, -11 % at ff)
 xholdsrc holdsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xholdsrccas holdtop vcp holdsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide and short, so the diode drop stays small next to the sense pfet's
 xholddiode holdtop holdtop holdcap vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * sets the hold time
 xholdc holdcap vss sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 xholdreset holdcap holdreset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdsense holdmark vss holdtop holdtop sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half a unit, so the mark rises while the capacitor still ramps, and unit mismatch cannot hold it low
+* half a unit, so holdmark rises while holdcap still ramps
 xholdsink holdsink vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdsinkcas holdsinkc vcn holdsink vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdsinkswitch holdmark holdcount holdsinkc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* picoamps from tap1 hold holdmark down until the rails are up
 xholdkeeper holdmark tap1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdmarkreset holdmark holdreset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* holdmark only rises to holdtop until the latch takes it to vdd, so the count inverter is skewed low.
-* the keeper on tap1 holds holdmark down with picoamps while the rails are not formed
+* skewed low, holdmark only reaches holdtop until the latch takes it to vdd
 xholdcountp holdcount holdmark vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdcountn holdcount holdmark vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdlatch holdmark holdcount vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdendp holdend holdcount vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdendn holdend holdcount vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* released, the hold end gated with ok
-xreleasedbp1 releasedb holdend vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreleasedbp2 releasedb okd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreleasedbn1 releasedb holdend releasedbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreleasedbn2 releasedbn okd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreleasedp released releasedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreleasedn released releasedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* outside
-xinsidep inside outside vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinsiden inside outside vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* released
+xheldp1 held holdend vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xheldp2 held okdrive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xheldn1 held holdend heldstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xheldn2 heldstack okdrive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreleasedp released held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreleasedn released held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * class timer reset, while released is low or outside is high
+xinsidep inside outside vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinsiden inside outside vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrearmp1 rearm released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrearmp2 rearm inside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrearmn1 rearm released rearmn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrearmn2 rearmn inside vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrearmn1 rearm released rearmstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrearmn2 rearmstack inside vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* class timer, the same circuit as the power-up timer
+* class timer, as the power-up timer
 xclasssrc classsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclasssrccas classtop vcp classsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclassdiode classtop classtop classcap vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* sets the class re-arm time
+* sets the re-arm time
 xclassc classcap vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xclassreset classcap rearm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclasssense classmark vss classtop classtop sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,23 +160,23 @@ xclasslatch classmark classcount vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0
 xclassendp classend classcount vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclassendn classend classcount vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* inhibit, a nand of the class end, released and inside
+* inhibit
 xinhibitp1 inhibit classend vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinhibitp2 inhibit released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinhibitp3 inhibit inside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinhibitn1 inhibit classend inhibitn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
-xinhibitn2 inhibitn1 released inhibitn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
-xinhibitn3 inhibitn2 inside vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xinhibitn1 inhibit classend inhibitstack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xinhibitn2 inhibitstack1 released inhibitstack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xinhibitn3 inhibitstack2 inside vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 
-* fault, outside and released and inhibit, taken from the inhibit net itself
-xfaultbp1 faultb outside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfaultbp2 faultb released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfaultbp3 faultb inhibit vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfaultbn1 faultb outside faultbn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
-xfaultbn2 faultbn1 released faultbn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
-xfaultbn3 faultbn2 inhibit vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+* fault, gated by the inhibit net itself so that the class lines are low first
+xfaultgatep1 faultgate outside vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfaultgatep2 faultgate released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfaultgatep3 faultgate inhibit vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfaultgaten1 faultgate outside faultstack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xfaultgaten2 faultstack1 released faultstack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xfaultgaten3 faultstack2 inhibit vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 * 5 pF line, sized like the class line drivers
-xfaultp fault faultb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfaultn fault faultb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfaultp fault faultgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfaultn fault faultgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ready

@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
 from budget import BudgetError, corner_table, parse_figures  # noqa: E402
-from measure import HIGH, LOW, read_waves, read_windows, settling_time  # noqa: E402
+from measure import HIGH, LOW, OUTPUTS, read_waves, read_windows, settling_time  # noqa: E402
 from melva_model import FitError  # noqa: E402
 from pins import cell_pins  # noqa: E402
 from rbf import CLASSES, FEATURES, ROOT, load_classifier, load_points  # noqa: E402
@@ -36,6 +36,7 @@ END = "<!-- generated: end -->"
 TYPICAL = "tt"
 CORNERS = ("ss_cold", "tt", "ff_hot")
 SLOW = "ss_cold"
+CUT_CASE = 2  # the powerup case with a 20 us supply cut
 MODEL = "model"
 MODEL_FIGURES = [("offset_sigma_mv", "Bump's own peak-position offset from the seeded runs, sigma", "mV", 4),
                  ("buffer_sigma_mv", "Offset that a buffer gives its four bumps, from the seeded runs, sigma", "mV", 4),
@@ -46,10 +47,12 @@ MODEL_FIGURES = [("offset_sigma_mv", "Bump's own peak-position offset from the s
 # the widest template, so the corners differ most
 CORNER_CELL = 1
 BLOCKS = [("i(vsup_bias)", "bias, reference\nand excitations"), ("i(vsup_buffers)", "buffers"),
-          ("i(vsup_array)", "bump array"), ("i(vsup_wta)", "WTA"), ("i(vsup_drivers)", "line drivers")]
+          ("i(vsup_array)", "bump array"), ("i(vsup_wta)", "WTA"), ("i(vsup_drivers)", "line drivers"),
+          ("i(vsup_window)", "window"), ("i(vsup_ready)", "hold")]
 ARRAY_DECK = re.compile(r"^\s*(\.include\s+(ip/bump_array\.spice|benches/array_load\.spice)\s*$"
                         r"|x\S*\s.*\smelva\s*$)", re.IGNORECASE | re.MULTILINE)
 SAMPLE = re.compile(r"^(\w+) sample \d+$")
+SWEPT = re.compile(r"^(\w+) (\w+)=(\S+)$")
 CORNER = re.compile(r"^(\w+)(?:$| sample \d+$|, )")
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 SIZE = (7.0, 4.5)
@@ -191,17 +194,23 @@ def span(values):
 
 
 def conditions(values):
-    corners, samples, other = [], {}, []
+    corners, samples, swept, other = [], {}, {}, []
     for where, _ in values:
         match = SAMPLE.match(where)
+        swept_match = SWEPT.match(where)
         if match:
             samples[match[1]] = samples.get(match[1], 0) + 1
         elif re.fullmatch(r"\w+", where):
             corners.append(where)
+        elif swept_match:
+            corners.append(swept_match[1])
+            swept.setdefault(swept_match[2], []).append(swept_match[3])
         else:
             other.append(where)
+    corners = list(dict.fromkeys(corners))
     parts = [c for c in CORNERS if c in corners] + [c for c in corners if c not in CORNERS]
-    parts += [f"{corner}, {count} samples" for corner, count in samples.items()] + other
+    parts += [f"{corner}, {count} samples" for corner, count in samples.items()]
+    parts += [f"{name} {' '.join(dict.fromkeys(settings))}" for name, settings in swept.items()] + other
     return ", ".join(dict.fromkeys(parts))
 
 
@@ -386,6 +395,49 @@ def settling(run, vdd, path):
     return window["what"], settled
 
 
+def row_value(run, row, where):
+    value = dict(run.values.get(row, [])).get(where)
+    if value is None:
+        raise DatasheetError(f"{describe(run)} has no {row} at {where}")
+    return value
+
+
+def states(run, vdd, path):
+    """The five lines through a supply cut and through sensor breaks and returns, at tt, from the run's own waves."""
+    cut = run.folder / "spec" / "powerup" / f"{TYPICAL}_case_{CUT_CASE}" / "powerup.txt"
+    breaks = run.folder / "spec" / "faults" / TYPICAL / "faults.txt"
+    try:
+        cut_time, cut_lines = read_waves(cut, OUTPUTS + ("v(vdd)",))
+        break_time, break_lines = read_waves(breaks, OUTPUTS)
+        cases = json.loads((ROOT / "benches" / "powerup_seq.json").read_text())["cases"]
+        windows = read_windows(ROOT / "benches" / "faults_seq.json")
+    except (OSError, ValueError, KeyError) as error:
+        raise DatasheetError(f"the state waves: {error}") from None
+    first = row_value(run, "powerup_time", f"{TYPICAL} case={CUT_CASE}")
+    opened = row_value(run, "fault_open", TYPICAL)
+    returned = row_value(run, "fault_return", TYPICAL)
+    figure, (left, right) = new_figure(2)
+    names = [f"cls{k}" for k in range(len(OUTPUTS) - 1)] + ["fault"]
+    colours = COLOURS + ["black"]
+    for k, name in enumerate(names):
+        left.plot(1e6 * cut_time, cut_lines[:, k], color=colours[k], label=name)
+        right.plot(1e6 * break_time, break_lines[:, k], color=colours[k], label=name)
+    left.plot(1e6 * cut_time, cut_lines[:, -1], color="grey", linestyle="--", linewidth=0.8, label="vdd")
+    left.set_title(f"{cases[CUT_CASE]['what']}, tt\nfirst line {first:.0f} us after the return", fontsize=9)
+    for window in windows:
+        right.axvline(1e6 * window["start"], color="grey", linestyle=":", linewidth=0.6)
+        right.text(1e6 * window["start"] + 5, 1.05 * vdd, window["event"], fontsize=6, rotation=90, va="bottom")
+    right.set_ylim(-0.1, 1.35 * vdd)
+    right.set_title(f"sensor breaks and returns, tt\nfault after {opened:.1f} us, class back after {returned:.1f} us",
+                    fontsize=9)
+    for axes in (left, right):
+        axes.set_xlabel("time (us)")
+        axes.grid(alpha=0.3)
+    left.set_ylabel("line (V)")
+    left.legend(fontsize=7, loc="center right")
+    save(figure, path)
+
+
 def block_power(run, vdd):
     """Supply power of each block in uW, from the model testbench's nominal run at tt, averaged over the last 50 us
     of its power-up hold with both sensors at 300 mV."""
@@ -504,6 +556,7 @@ def make(run_folder, doc, gds, config=CONFIG):
         mapped = class_map(fits, run, scratch / "class_map.png")
         slowest = settling(run, corners[SLOW][1], scratch / "settling.png")
         power_blocks(powers, scratch / "power_blocks.png")
+        states(run, corners[TYPICAL][1], scratch / "states.png")
         layout_png(gds, scratch / "bump_array.png")
         power_row = run.report["figures"]["spec.power_tt"]
         (scratch / "datasheet.md").write_text(

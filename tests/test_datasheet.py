@@ -87,6 +87,12 @@ def test_span_of_samples_and_of_a_single_value():
     assert span([("ss_cold", 2.0), ("ff_hot", 1.0)]) == (1.0, None, 2.0)
 
 
+def test_a_row_run_over_cases_names_its_corners_and_cases_and_has_no_typical():
+    values = [(f"{corner} case={case}", float(case)) for corner in ("tt", "ss_cold", "ff_hot") for case in range(5)]
+    assert datasheet.conditions(values) == "ss_cold, tt, ff_hot, case 0 1 2 3 4"
+    assert span(values) == (0.0, None, 4.0)
+
+
 def test_the_generated_part_alone_is_replaced():
     text = replace_generated(SHEET, "new table")
     assert text == SHEET.replace("old table", "new table")

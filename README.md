@@ -30,30 +30,54 @@ At any moment exactly one of these holds: one class line is high, the fault line
 | A sensor back in range, until the class timer ends | all low | low |
 | A tie inside the winner-take-all's dead band | all low | low |
 
-The window comparators (`window`) compare both sensor nodes with vlo (120 mV) and vhi (480 mV), 30 mV outside the sensor range, with about 6 mV of hysteresis. The hold (`ready`) contains a supply detector that trips near 1.4 to 1.5 V, a power-up timer of about 115 us started by it, and a class timer of about 30 us, restarted by the end of the power-up hold and by every return of a sensor into range. The fault line follows the window once the power-up hold has ended. The class lines are released when the class timer has run out, so a returning sensor never shows the class that the broken one left behind. Each buffer has a long clamp device beside its input on vhi, which holds its output near 0.7 to 0.9 V while its sensor is open, so the chain restarts from a nearby level when the sensor returns.
+The window comparators (`window`) compare both sensor nodes with vlo (120 mV) and vhi (480 mV), 30 mV outside the sensor range, with about 6 mV of hysteresis. The hold (`ready`) contains a supply detector that trips at 1.43 to 1.51 V, a power-up timer of 121 to 131 us started by it, and a class timer of 32 to 33 us (`ready` testbench, every corner, schematic), restarted by the end of the power-up hold and by every return of a sensor into range. The fault line follows the window once the power-up hold has ended. The class lines are released when the class timer has run out, so a returning sensor never shows the class that the broken one left behind. Each buffer has a long clamp device beside its input on vhi, which holds its output near 0.7 to 0.9 V while its sensor is open, so the chain restarts from a nearby level when the sensor returns.
 
 ## Results
 
-Every figure in the first two tables comes from one `signoff run signoff/melva.toml` (through `make signoff`, 33 minutes on 8 cores, the first 10 shared with a `make model` run) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias` and `wtastep` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
+Every figure in the first two tables comes from one `signoff run signoff/melva.toml` (73 minutes on 8 cores) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), except the two model rows. In that run the `model` testbench failed, because its sweep deck instantiated the window and the hold without their netlists, and the model rows come from `signoff sim signoff/melva.toml model` at each corner after that fix, on the same netlists. The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window` and `ready` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
 
 | Row of the MELVA specification | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
 | Agreement with the float classifier, 40 points, typical | at least 95 % | 95 % | tt | `agree40` |
 | Agreement with the float classifier, 40 points, every corner | at least 90 % | 95 % | every corner | `agree40` |
-| Settled one-hot output after a step across a class boundary | at most 50 us | 30.4 us | ss_cold (27.6 us at tt, 24.9 us at ff_hot) | `step` |
-| Bump peak-position offset, sigma | at most 6 mV | 3.22 mV | tt, 30 samples | `offset` |
-| Buffer phase margin with its bump-array load | at least 55 deg | 81.7 deg | ss_cold | `pm` |
-| Power from all supply current | at most 10 uW | 4.53 uW | tt | `power` |
-| Model agreement over 2,000 points, mismatch and noise | at least 92 % | 97.50 % | ff_hot (97.65 % at tt, 97.60 % at ss_cold) | `model` (model) |
-| Model class-cell current error | at most 10 % of peak | 3.28 % of peak | ss_cold (3.14 % at tt, 2.79 % at ff_hot) | `model` (model) |
+| Settled one-hot output after a step across a class boundary | at most 50 us | 30.7 us | ss_cold (27.8 us at tt, 25.0 us at ff_hot) | `step` |
+| Bump peak-position offset, sigma | at most 6 mV | 3.98 mV | tt, 30 samples | `offset` |
+| Buffer phase margin with its bump-array load | at least 55 deg | 81.9 deg | ss_cold | `pm` |
+| Power from all supply current | at most 10 uW | 4.61 uW | tt | `power` |
+| Model agreement over 2,000 points, mismatch and noise | at least 92 % | 97.35 % | ff_hot (97.45 % at tt and at ss_cold) | `model` (model) |
+| Model class-cell current error | at most 10 % of peak | 3.24 % of peak | ss_cold (3.11 % at tt, 2.76 % at ff_hot) | `model` (model) |
 | Buffer input noise, 1 Hz to 100 kHz (stretch, .noise estimate) | at most 1 mV | 0.141 mV | ff_hot | `noise` |
 | Bump array area (reported) | none | 42,994 um2 | layout | `bump_array` |
+
+| Row of `signoff/melva.toml` for the outputs in every state | Bar | Worst | Where | Testbench |
+|---|---|---|---|---|
+| Fault line high, every class line low, after sensor 1 or 2 opens (1 GOhm) | at most 50 us | 2.09 us | ss_cold | `faults` |
+| The same after a short (1 kOhm) | at most 50 us | 2.37 us | ss_cold | `faults` |
+| Class line back after the sensor returns | at most 50 us | 40.5 us | ss_cold (39.4 us at tt and ff_hot) | `faults` |
+| Lines high other than the expected after a break or return | 0 | 0 | every corner | `faults` |
+| Most lines high together at any moment | at most 1 | 1 | every corner | `faults` |
+| Holds with the fault line wrong: low with the sensors at 300k and 900k, high with either at 220k or 1.1 MOhm | 0 | 0 | every corner | `fault_window` |
+| Class line after a 1 ms open returns onto a low-current end point | at most 50 us | 38.7 us | ss_cold (36.3 us at tt, 35.4 us at ff_hot) | `fault_clear` |
+| Lines high before the first settled output, 10 us and 1 ms ramps, 20 us cut, sensor 1 open or shorted at power-up | 0 | 0 | every corner, every case | `powerup` |
+| First settled output after the start of the ramp (or the return of the supply) | at most 300 us | 202 us | ss_cold, 10 us ramp (194 us at tt, 185 us at ff_hot) | `powerup` |
+| Line changes through supply steps between 1.62 and 1.98 V in 1 us, lead 19.4 % | 0 | 0 | every corner | `supply_step` |
+| Winner-take-all dead band, smallest lead that settles one line within 50 us | at most 1 % of peak | 0.25 % | every corner | `dead_band` |
+| Stray lines in the one-hot run with breaks, 10 mismatch samples | 0 | 0 | tt | `onehot` |
+
+| Figure of the window and the hold (reported, schematic) | Value | Testbench |
+|---|---|---|
+| Window edges, rising to vhi and falling to vlo | 480.9 to 481.2 mV and 118.8 to 119.1 mV | `window` |
+| Supply detector trip on a 10 us ramp | 1.43 (ff_hot) to 1.51 V (ss_cold) | `ready` |
+| Power-up timer, from the trip to the release of the fault line | 121 to 131 us | `ready` |
+| Class timer, from a return to the release of the class lines | 32.2 to 33.4 us | `ready` |
 
 Both agreement misses are the two points of the 40-point set that lead their runner-up by 1 % in the float classifier, and they miss at every corner. The slowest step is the close call onto one of them, which starts from a third class's mean and is timed to a one-hot output on either line of its pair.
 
 The datasheet, `doc/datasheet.md`, lists every row with its minimum, typical and maximum over the corners, made from this run by `make datasheet`.
 
-`signoff run --release` was tried once on each configuration after these runs, into `build/release/`. Both ended SIGNOFF PASS (`bump_array`, and `melva` in 22 minutes on 8 cores), with the same figures as the run above.
+The window, the hold and the clamp raised the offset row from 3.22 to 3.98 mV sigma and the model's buffer offset from 3.18 to 3.53 mV. The clamp device beside each buffer's input adds its own mismatch near the top of the range, and the added devices also change which random draws every device takes, so the 30 samples are new draws; the two causes were not separated.
+
+The sign-off run takes 73 minutes on 8 cores, against the 30 minutes that CI aims at; a whole-circuit testbench costs about 0.34 s of one core for every simulated microsecond (400 us of the `offset` deck in 135 s on an otherwise idle machine), and the testbenches of the outputs in every state added about 37 ms of whole-circuit runs. No row was shortened for time.
 
 | Design figure | Value | Testbench |
 |---|---|---|
@@ -99,11 +123,11 @@ The picture is drawn by `make layout-png` (`layout/png.py`) from the layout that
 | Margin: the lead that 95 % of the 2,000-point set exceeds | 6.47 % | 6.47 % | 6.47 % |
 | Float agreement with every class current moved by the root sum of squares (20 seeded draws) | 96.2 % | 95.9 % | 96.5 % |
 
-The budget does not close against that margin. The lead error between two classes is 11.7 % of peak at ss_cold against 6.47 %, so more than 5 % of the 2,000 points lie inside the mismatch spread. Drawn as random class currents the same spread still leaves 95.9 % agreement. The model, which draws the circuit's own spreads, gives 97.50 % at its worst corner against the 92 % row. The follower error is kept and costs 0.7 to 0.8 % of float agreement.
+The budget does not close against that margin. The lead error between two classes is 11.7 % of peak at ss_cold against 6.47 %, so more than 5 % of the 2,000 points lie inside the mismatch spread. Drawn as random class currents the same spread still leaves 95.9 % agreement. The model, which draws the circuit's own spreads, gives 97.35 % at its worst corner against the 92 % row (the model runs of the Results section). The follower error is kept and costs 0.7 to 0.8 % of float agreement.
 
 ### Model
 
-`model/melva_model.py` describes each class current as I = H g1 g2 + P g2 + F. Each bump shape g is the doublet's closed form: the share p of the tail current on the input side is the mean of two logistic curves of the sensor voltage, moved apart by plus and minus a split through the two wells, and the correlator passes 4 p (1 - p), which is 1 on the peak. Every bump has its own peak offset, split and slope. H is the class height with both bumps on their peaks, P is the first bump's floor passed on by the second bump like its signal, so the second bump's output follows its input current, and F is the floor on the class node, which holds the leakage and what the doublet leaves of the far tails. The winner-take-all is the argmax of the class currents.
+`model/melva_model.py` describes each class current as I = H g1 g2 + P g2 + F. Each bump shape g is the doublet's closed form: the share p of the tail current on the input side is the mean of two logistic curves of the sensor voltage, moved apart by plus and minus a split through the two wells, and the correlator passes 4 p (1 - p), which is 1 on the peak. Every bump has its own peak offset, split and slope. H is the class height with both bumps on their peaks, P is the first bump's floor passed on by the second bump like its signal, so the second bump's output follows its input current, and F is the floor on the class node, which holds the leakage and what the doublet leaves of the far tails. The winner-take-all is the argmax of the class currents, with no class inside its dead band.
 
 The `model` testbench (`model/model_bench.py`, a command testbench of `signoff/melva.toml`) simulates at each corner, through signoff's kit header and netlist, with the bump array extracted and the other blocks from their schematics:
 
@@ -111,24 +135,25 @@ The `model` testbench (`model/model_bench.py`, a command testbench of `signoff/m
 - Four seeded runs of the same deck with the kit's mismatch switch on (seeds 101 to 104), two ramps each, which give the peak offsets, the class heights and both excitation ratios of the whole circuit.
 - WTA balance runs of two class pairs, nominal and under the same seeds (`benches/model_wta.sp`), and the buffer's `.noise`.
 
-The class parameters are fitted with scipy's `curve_fit` to the nominal sweeps, and each seeded run's heights and offsets with the shapes held. The offsets are split into the part that the four bumps of a sensor share, which is its buffer's offset, and each bump's own part. `agree_pct` draws one chip for every point of the 2,000-point set from those spreads, with noise from `.noise`, by a seeded numpy generator, and compares the argmax with the float classifier. `fit_err_pct` is the largest difference between the model and the transistors over the three nominal sweeps, in % of the class height. One corner takes about 6 minutes of CPU, three ngspice runs at a time.
+The class parameters are fitted with scipy's `curve_fit` to the nominal sweeps, and each seeded run's heights and offsets with the shapes held. The offsets are split into the part that the four bumps of a sensor share, which is its buffer's offset, and each bump's own part. `agree_pct` draws one chip for every point of the 2,000-point set from those spreads, with noise from `.noise`, by a seeded numpy generator, and compares the decision with the float classifier. The decision is the argmax, or no class when the lead over the runner-up falls below the dead band that the testbench's own `dead_band` run measures at that corner, which counts as a miss. `fit_err_pct` is the largest difference between the model and the transistors over the three nominal sweeps, in % of the class height. One corner takes about 6 minutes of CPU, three ngspice runs at a time.
 
-The figures below are the `model` testbench's in the same `signoff run` as the tables above.
+The figures below are the `model` testbench's in the `signoff sim` runs of the model rows above, one a corner.
 
 | Figure of the `model` testbench (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Agreement over the 2,000-point set with mismatch and noise (`agree_pct`) | 97.65 % | 97.60 % | 97.50 % |
-| Largest class-current error over the nominal sweeps (`fit_err_pct`) | 3.14 % | 3.28 % | 2.79 % |
-| Class height H, both bumps on their peaks | 39.7 to 40.0 nA | 38.3 to 38.5 nA | 41.0 to 41.4 nA |
-| First bump's floor passed on, P | 0.65 to 1.04 nA | 0.63 to 0.99 nA | 0.69 to 1.23 nA |
-| Floor on the class node, F | 0.61 to 0.76 nA | 0.52 to 0.63 nA | 0.74 to 0.98 nA |
-| Each bump's own peak offset, sigma | 1.62 mV | 1.71 mV | 1.55 mV |
-| Buffer offset shared by its four bumps, sigma | 3.18 mV | 3.18 mV | 3.15 mV |
-| Class height at the array, sigma | 6.86 % | 7.36 % | 6.30 % |
+| Agreement over the 2,000-point set with mismatch and noise (`agree_pct`) | 97.45 % | 97.45 % | 97.35 % |
+| Largest class-current error over the nominal sweeps (`fit_err_pct`) | 3.11 % | 3.24 % | 2.76 % |
+| Class height H, both bumps on their peaks | 39.8 to 40.0 nA | 38.3 to 38.5 nA | 41.0 to 41.4 nA |
+| First bump's floor passed on, P | 0.65 to 1.03 nA | 0.64 to 0.98 nA | 0.69 to 1.23 nA |
+| Floor on the class node, F | 0.61 to 0.76 nA | 0.52 to 0.63 nA | 0.74 to 0.99 nA |
+| Each bump's own peak offset, sigma | 1.86 mV | 1.93 mV | 1.81 mV |
+| Buffer offset shared by its four bumps, sigma | 3.53 mV | 3.53 mV | 3.49 mV |
+| Class height at the array, sigma | 6.20 % | 6.74 % | 5.57 % |
 | Class height at the WTA input (pair balance over the square root of 2), sigma | 4.67 % | 5.07 % | 4.20 % |
 | Sensor excitation over the 0.5 uA reference, nominal and sigma | 1.0004, 0.51 % | 1.0003, 0.55 % | 1.0006, 0.46 % |
 | Buffer noise from `.noise`, rms at the sensor node | 0.128 mV | 0.118 mV | 0.141 mV |
-| Ramp lag cancelled by the up and down average | 6.10 mV | 6.01 mV | 6.54 mV |
+| Dead band read from its own `dead_band` run, and points of the 2,000-point set that it leaves without a class | 0.25 %, 3 | 0.25 %, 2 | 0.25 %, 2 |
+| Ramp lag cancelled by the up and down average | 5.61 mV | 5.61 mV | 6.54 mV |
 
 A 200-seed run at tt outside CI (`make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"`, 37 minutes on 8 cores) gives 97.75 % over the 2,000-point set and 97.59 % over a 301 by 301 grid of the whole input plane, with spreads within 15 % of the four-seed figures. The datasheet records it, and its first attempt, which ran past signoff's 30-minute limit for one run.
 
@@ -154,25 +179,25 @@ The project needs the sign-off command `signoff`, installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make test` | pytest, then the bump array's layout from its script, then `signoff run` on every configuration in `signoff/`, then the pending list. This is the test command. |
-| `make classify R1=600k R2=400k CORNER=ss TEMP=0` | Transistor transient of the whole circuit. The sensors start at the class mean farthest from the point and step to R1 and R2 after power-up. Prints the winning line and its settling time. |
+| `make test` | Makes the Python environment in `build/venv` from `requirements.txt` on first use, then runs pytest, the bump array's layout from its script, `signoff run` on every configuration in `signoff/`, and prints the pending list. This is the test command, and with the sign-off command, ngspice, Magic, netgen, KLayout and the PDK installed it is the whole set-up. |
+| `make classify R1=600k R2=400k CORNER=ss TEMP=0` | Transistor transient of the whole circuit. The sensors start at the class mean farthest from the point and step to R1 and R2 after power-up. Prints the winning line and its settling time, "fault" when a sensor lies outside the window, or "no line". |
 | `make bump CELL=3 CORNER=ff TEMP=70` | DC sweep of one bump cell with its template. Prints peak, mean and width. |
 | `make budget` | The error budget per block at each corner, from its own simulations in `build/budget/`. |
 | `make layout pex` | Draws the bump array into `build/layout/`, then runs its DRC, netgen LVS and extraction through `signoff run signoff/bump_array.toml` and prints the results and the area. |
 | `make crossings` | Each block's shortest testbench at the crossings of the ranges, written to `doc/crossings.md`. |
 | `make model CORNER=tt` | The `model` testbench at one corner in `build/model/`, then its fit per cell and its figures. `MODEL_OPTIONS` passes longer records, for example `--seeds 200 --jobs 8` or `--plane 301` (agreement over a 301 by 301 grid of the whole input plane). |
 | `make datasheet` | The characteristics table of `doc/datasheet.md` and its plots, from the last whole `signoff run` in `build/signoff/melva`. It fails and writes nothing without a complete run. |
-| `make deps` | Installs the Python packages pinned in `requirements.txt`. |
+| `make deps` | Makes the Python environment in `build/venv` with the packages pinned in `requirements.txt`. Every other target does this on first use. |
 
-`make classify` takes R1 and R2 from 300k to 900k, CORNER as tt, ss or ff (the corners of the specification, with their supplies), and TEMP from 0 to 70 C. `make bump` takes CELL from 0 to 7, where cell = 2 × class + sensor. Anything else gets a one-line error and runs nothing.
+`make classify` takes R1 and R2 from 1k (a shorted sensor) to 1g (an open one), of which 300k to 900k is the sensor range, CORNER as tt, ss or ff (the corners of the specification, with their supplies), and TEMP from 0 to 70 C. `make bump` takes CELL from 0 to 7, where cell = 2 × class + sensor. Anything else gets a one-line error and runs nothing.
 
-The generated files are remade in this order, each by its own target: `make widthlaw` (the bump's width law at tt, `model/widthlaw.json`), `make train` (the classifier and the data sets in `tests/cases/`), `make templates` (`benches/templates.spice`), `make sequences` (the sensor sequences of the system testbenches) and `make plots` (`doc/widthlaw.png` and `doc/classes.png`, drawn from the width law and the classifier). After `signoff run`, `make templates-check` compares the committed width law with the one just simulated, so the templates always match the current bump.
+The generated files are remade in this order, each by its own target: `make widthlaw` (the bump's width law at tt, `model/widthlaw.json`), `make train` (the classifier and the data sets in `tests/cases/`, with each trained width bounded to the reachable range of the width law and the float accuracy that the bound costs printed), `make templates` (`benches/templates.spice`), `make sequences` (the sensor sequences of the system testbenches) and `make plots` (`doc/widthlaw.png` and `doc/classes.png`, drawn from the width law and the classifier). After `signoff run`, `make templates-check` compares the committed width law with the one just simulated, so the templates always match the current bump.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `ip/` | One SPICE subcircuit a block (`bias`, `buffer`, `bump`, `bump_array`, `wta`, `outdrv`) and the top level `melva.spice` |
+| `ip/` | One SPICE subcircuit a block (`bias`, `buffer`, `bump`, `bump_array`, `wta`, `outdrv`, `window`, `ready`) and the top level `melva.spice` |
 | `layout/` | The Magic script of the bump array and its picture generator |
 | `benches/` | ngspice testbenches, the template DAC and the generated sequences |
 | `model/` | Training, width law, pin mapping, sequences, waveform measurements, the error budget, the crossing runs, the MELVA model with its testbench driver, and the datasheet generator |

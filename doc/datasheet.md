@@ -9,11 +9,17 @@ MELVA is a two-sensor analog classifier front end on SKY130. It excites two resi
                 │
               bias ──── 0.5 uA ──► s1 ──► buffer ──► x1 ──┐      vr0..vr7, vw0..vw7, vfw
                 │ ───── 0.5 uA ──► s2 ──► buffer ──► x2 ──┤               │
-                │                                         ▼               ▼
-                └── rails ───────────────────────► bump array: class cells 0 to 3, two bumps each
-                                                          │ ic0..ic3, class currents
-                                                          ▼
-                                      winner-take-all ──► line drivers ──► cls0..cls3
+                │             │     (clamped on vhi)      ▼               ▼
+                ├── rails ───────────────────────► bump array: class cells 0 to 3, two bumps each
+                │             │                           │ ic0..ic3, class currents
+                │             │                           ▼
+                │             │       winner-take-all ──► line drivers ──► cls0..cls3
+                │             ▼                                 ▲ inhibit
+                └──► window: s1, s2 against vlo, vhi            │
+                              │ outside                         │
+                              ▼                                 │
+                      hold: supply detector, ───────────────────┴──► fault
+                      power-up and class timers
 ```
 
 The bias block mirrors the 0.5 uA reference into both sensor pins, so each sensor node sits at 0.5 uA times its resistance, and it sets the rails of every other block. A unity-gain buffer copies each sensor node to the array (x1, x2), so the array does not load the sensor.
@@ -26,7 +32,7 @@ The winner-take-all mirrors the four class currents into a Lazzaro core and pass
 
 Four subthreshold comparators in the window block compare s1 and s2 with vlo and vhi. An open sensor pulls its node toward vdd and a shorted one toward vss, and either raises the fault line within about 2.5 us. While fault is high every class line is held low through the drivers' inhibit input, and fault itself is taken from the inhibit net, so a class line has fallen before fault rises. The comparators have about 6 mV of hysteresis, so the fault clears about 6 mV inside the window.
 
-The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips near 1.5 V on a rising supply and releases well below 1.62 V on a falling one. It starts the power-up timer (about 125 us), whose end releases the fault line and starts the class timer (about 33 us). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 33 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply.
+The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips at 1.43 to 1.51 V on a rising supply and releases at 1.28 to 1.32 V on a slow fall, below the 1.62 V of the lowest supply. It starts the power-up timer (121 to 131 us), whose end releases the fault line and starts the class timer (32 to 33 us). These figures come from the ``ready`` testbench at the three corners, on the schematic (``hold_trip``, ``hold_time`` and ``class_timer`` rows of the table below). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 33 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply.
 
 While its sensor is open, each buffer holds its output near 0.7 to 0.9 V through a long device beside its input pair whose gate is on vhi, so the chain restarts from near the range when the sensor returns.
 
@@ -83,7 +89,7 @@ The sign-off corners tie process to supply and temperature.
 | ss_cold | ss | 1.62 | 0 |
 | ff_hot | ff | 1.98 | 70 |
 
-The class lines are not valid during power-up. The bias block needs 30 to 40 us to start, and the first winner appears about 110 us after the supply ramp, with all four lines briefly high before it. The system testbenches hold their first point for 200 us before any measurement, and a host should ignore the lines for as long.
+Every line is low from the start of a supply ramp until the hold has ended. The first settled output comes within 300 us of the start of a 10 us or 1 ms ramp, of a return after a 20 us cut, and with a sensor open or shorted at power-up (``powerup_time`` row). The hold's supply detector trips between about 1.43 and 1.51 V on a rising supply and releases between about 1.28 and 1.32 V on a slow fall (``ready`` testbench, schematic), so a supply that steps inside 1.62 to 1.98 V never restarts the hold.
 
 ## Template programming
 
@@ -112,7 +118,7 @@ After every sign-off run, `make templates-check` compares the committed width la
 
 The table below is written by `make datasheet` (`model/datasheet.py`) from the last whole `signoff run signoff/melva.toml`. The run must be complete, with a figure for every row and the model testbench at every corner, or nothing is written. It holds every row of the sign-off configuration, the locked rows of the MELVA specification included, and the figures that the model testbench prints beyond its two rows.
 
-Min and max are taken over the corners, or over the mismatch samples for a row judged on samples. Typ is the tt value, or the median of the tt samples. A row run at tt alone has a single value unless it is judged on samples.
+Min and max are taken over the corners, or over the mismatch samples for a row judged on samples, or over the corners and the cases for a row run over cases. Typ is the tt value, or the median of the tt samples, and is left blank for a row run over cases. A row run at tt alone has a single value unless it is judged on samples.
 
 The netlist column says what each figure was simulated on. A testbench that holds the bump array simulates it from its extracted layout (capacitance only) and every other block from its schematic, with estimated wire loads between blocks. Testbenches without the array are schematic only, the model's figures come from the fitted model, and the area is measured on the drawn layout. The value list that signoff writes (`spec/values.csv` in the run folder) marks every testbench figure as schematic whatever its deck holds, so the netlist column is read from the decks instead.
 
@@ -183,6 +189,10 @@ The class map shows the 2,000-point set in the sensor plane, coloured by the cla
 
 The class lines of the `step` testbench at ss_cold, around the step that took longest to settle. The dashed line is the settling time, and the dotted lines are 10 % and 90 % of vdd, between which no line may sit once settled.
 
+![Outputs through a supply cut and broken sensors](states.png)
+
+The left panel is the `powerup` testbench at tt with a 20 us cut of the supply to 0 V after the first output: every line stays low through the ramp, the cut and the hold, and the class line comes back once the timers have run out. The right panel is the `faults` testbench at tt: sensor 1 and then sensor 2 are opened (1 GOhm), then each in turn is shorted (1 kOhm), while a class is held, and each break returns onto another class. The fault line rises while a sensor is broken, with every class line low, and after each return every line stays low for the class timer before the new class shows.
+
 ![Power by block](power_blocks.png)
 
 Power by block at tt is the supply current of each block in the nominal run of the model testbench, averaged over the last 50 us of its power-up hold with both sensors at 300 mV, times 1.8 V.
@@ -193,7 +203,7 @@ The drawn bump array, from the layout that `make layout` builds, drawn by `layou
 
 ## Error budget
 
-`make budget` runs the error terms of each block at each corner in its own testbenches and prints them as a share of the class peak. In the run recorded in the MELVA README (Error budget), the root sum of squares of the terms is 7.32 to 8.25 % of peak, and the lead error between two classes, 1.41 times that, is 11.7 % at ss_cold. That is more than the 6.47 % lead that 95 % of the 2,000-point set exceeds, so the budget does not close by its worst case. Drawn as random class currents, the same spread still gives 95.9 % float agreement at ss_cold. The model's agreement row judges the circuit with mismatch and noise taken from the circuit itself, and reads 97.50 % at ff_hot, its worst corner, in the run of the table above.
+`make budget` runs the error terms of each block at each corner in its own testbenches and prints them as a share of the class peak. In the run recorded in the MELVA README (Error budget), the root sum of squares of the terms is 7.32 to 8.25 % of peak, and the lead error between two classes, 1.41 times that, is 11.7 % at ss_cold. That is more than the 6.47 % lead that 95 % of the 2,000-point set exceeds, so the budget does not close by its worst case. Drawn as random class currents, the same spread still gives 95.9 % float agreement at ss_cold. The model's agreement row judges the circuit with mismatch and noise taken from the circuit itself, and reads 97.35 % at ff_hot, its worst corner, in the model runs recorded in the MELVA README (Results).
 
 ## Model records
 
@@ -220,7 +230,7 @@ The sign-off corners tie process to supply and temperature. `make crossings` run
 
 ## Limitations
 
-**Exact ties.** At an exact tie the core bias splits evenly, each share stays below the line driver's turnover, and no line goes high. A lead under about 0.5 % of the class current takes more than 30 us to resolve, and mismatch can put a point that leads by 1 % in the float classifier inside that dead band. No tie-break is built, because the one measured held a winner by up to 21 % and would cost agreement on changing inputs (Design review, R4-1). The model decides by the largest class current and does not count points in the dead band.
+**Exact ties.** At an exact tie the core bias splits evenly, each share stays below the line driver's turnover, and no line goes high. The ``dead_band`` row measures the smallest lead at half the class peak that still gives one settled class line within 50 us, and mismatch can put a point that leads by 1 % in the float classifier inside that dead band. No tie-break is built, because the one measured held a winner by up to 21 % and would cost agreement on changing inputs (Design review, R4-1). The model reads the dead band of its corner and counts a point whose lead falls below it as a miss.
 
 **Close calls in the 40-point set.** The two points of the 40-point set that lead their runner-up by 1 % in the float classifier were the two misses of `agree40` at every corner in the run recorded in the MELVA README (Results). The slowest settling step is the close call onto one of them.
 
@@ -230,4 +240,8 @@ The sign-off corners tie process to supply and temperature. `make crossings` run
 
 **Class height spread.** The class height at the array has a sigma of 6.42 % in the 200-seed model record at tt, wider than the 5 % first planned, with single classes up to +21 % in 800 fitted heights. The WTA input adds 4.18 %. The model draws both, and its agreement stays at 97.75 % there.
 
-**Layout.** Only the bump array is drawn. The bias, buffers, winner-take-all and line drivers are simulated from their schematics with estimated wire loads, and the buffer noise row is an estimate from `.noise`.
+**Layout.** Only the bump array is drawn. The bias, buffers, winner-take-all, line drivers, window comparators and hold are simulated from their schematics with estimated wire loads, and the buffer noise row is an estimate from `.noise`.
+
+**Window edges with mismatch.** The window edges are measured nominal at each corner (``window`` testbench, schematic). Their offset sigma of 2.4 to 2.6 mV is a hand figure from the kit's mismatch constants and the device areas; no mismatch run of the window was made (Design review, R6-4).
+
+**Hold current at the fast hot corner.** The hold draws 3.7 nA at tt and 0.6 nA at ss_cold, but 307 nA at ff_hot (``ready`` testbench, schematic, averaged over 40 us with the supply settled), about 0.6 uW. At 1.98 V the falling trip's two nfets see a sixth of the supply on their gates, which at ff and 70 C lies near their threshold. The power row is judged at tt, where it is met.

@@ -54,6 +54,10 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **Window current of 56.6 nA at ff_hot.** Minimum-length logic gates in the window leaked about 2 nA each at ff_hot. The gates are l = 0.5 um, and the block draws 40.9 nA at every corner (``window``, schematic).
 
+**A supply cut left the timers charged.** A kit MIM timer capacitor kept 0.36 to 0.42 V through a 20 us cut of the supply to 0 V in the reviewer's own decks (Design review, R6-3), and the first hold's comparison node and latches kept about 0.4 V as well, which would read as supply present and hold ended while the supply came back. The hold now has a restart stage: its settle node charges only once the supply is a pfet threshold up and drains into the collapsed supply, and while it is low it clears the comparison node, both timers and the release latch. Through the ``ready`` testbench's 20 us cut the release node stays below 66 uV at tt and ff_hot and 35 mV at ss_cold (schematic), and ``powerup`` with the cut releases the first line 157 to 172 us after the supply returns (every corner, schematic).
+
+**Hold current of 307 nA at ff_hot.** The ``ready`` testbench reads 3.7 nA at tt and 0.6 nA at ss_cold for the hold, but 307 nA at ff_hot (schematic). The falling trip compares half the supply on a pfet with a sixth of it on two w = 4, l = 4 nfets, and at 1.98 V and 70 C a sixth of the supply lies near the nfets' threshold. The power row is judged at tt and is met there; the falling trip is left as it is, and the datasheet lists the current among its limitations. Scaling both sides of that comparison down by the same ratio should keep its trip and cut the current; that has not been tried.
+
 ## Testbenches
 
 **DC sweeps need gmin stepping at almost every point.** Under the simulator settings that signoff uses, a DC sweep of the bump needs dynamic gmin stepping at most points, about 0.1 s a point with the bias block attached. ``widthlaw`` took 7 minutes at tt with 4 mV steps, and a 30-sample ``offset`` DC sweep would have taken about 25 minutes at tt. ``widthlaw`` now steps 10 mV with a sample on each mean, and ``offset`` ramps the sensor node up and down in a transient and averages the two peak positions, which cancels the ramp lag (about 7 mV each way at tt). It runs 30 samples at tt in under 2 minutes.
@@ -93,5 +97,7 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 **Offsets shared by the four bumps of a sensor.** In the seeded runs the eight peak offsets of one seed often share a sign (seed 104 at ss_cold moved all eight by -3 to -7 mV). That part is the buffer's offset, common to the four bumps on its sensor. The model draws it once per sensor (2.84 mV sigma at ss_cold) and each bump's own offset on top (1.57 mV sigma), rather than eight independent offsets.
 
 **A 10 % excitation slip would be caught by only 4 points.** The second circuit fault was first planned as sensor 2's excitation built from 45 of its 50 units. The model fitted at ss_cold with six seeds (`signoff sim ... model --corner ss_cold`) put that slip at 87.9 % agreement over the 2,000-point set, only 4.1 points under the 92 % row. The planted slip loses six units (44 of 50), for which the same model gives 85.5 %, and a pytest checks the prediction of the model fitted at tt.
+
+**The model testbench lost its sweep deck.** After the window and the hold were metered in `benches/model_sweep.sp`, the whole `signoff run` gave no model figure at any corner: ngspice stopped on an unknown subcircuit `window`, because the model testbench's cell list in `signoff/melva.toml` still named only the class chain, so `model_agreement`, `model_fit` and the `excitation2_short` fault failed. The cell list now names every block of `.subckt melva`, and `signoff sim signoff/melva.toml model` gives 97.35 to 97.45 % at the three corners.
 
 **The 200-seed record ran past signoff's run limit.** `make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"` stopped after 30 minutes, signoff's default limit for one run, with the 200 seeded sweeps done and the WTA balance runs unfinished, so it printed no figure. The `model` testbench now allows 60 minutes a run, which a corner of the sign-off run (about 10 minutes) leaves well alone.
