@@ -367,7 +367,7 @@ The plan that released the class lines by a class timer instead of a winner dete
 Status as landed
 ----------------
 
-The covering runs below are from one ``signoff run signoff/melva.toml`` at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics, and from ``signoff run signoff/bump_array.toml``. The ``model`` testbench failed in that run (its sweep deck lacked the window and hold netlists), so the model's figures come from ``signoff sim signoff/melva.toml model`` at each corner after that fix, the Python model fitted to the testbench's own runs.
+The covering runs below are from the ``signoff run signoff/melva.toml`` and ``signoff run signoff/bump_array.toml`` that ``.ci/run`` made on a fresh clone, at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics. The model's figures come from the Python model fitted at each corner to the ``model`` testbench's own runs in the same sign-off run.
 
 .. list-table::
    :header-rows: 1

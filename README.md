@@ -34,7 +34,7 @@ The window comparators (`window`) compare both sensor nodes with vlo (120 mV) an
 
 ## Results
 
-Every figure in the first two tables comes from one `signoff run signoff/melva.toml` (73 minutes on 8 cores) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), except the two model rows. In that run the `model` testbench failed, because its sweep deck instantiated the window and the hold without their netlists, and the model rows come from `signoff sim signoff/melva.toml model` at each corner after that fix, on the same netlists. The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window` and `ready` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
+Every figure in the tables of this section comes from the `signoff run signoff/melva.toml` that `.ci/run` made through `make test` on a fresh clone with an empty HOME (all of CI took 93 minutes on 8 cores, the melva sign-off 81 minutes of its rows and 11 of its planted faults) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). An earlier whole run in the work tree gave the same figures except the model rows, which it could not give because the model testbench's sweep deck instantiated the window and the hold without their netlists (Design notes, Model). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window` and `ready` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
 
 | Row of the MELVA specification | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ The datasheet, `doc/datasheet.md`, lists every row with its minimum, typical and
 
 The window, the hold and the clamp raised the offset row from 3.22 to 3.98 mV sigma and the model's buffer offset from 3.18 to 3.53 mV. The clamp device beside each buffer's input adds its own mismatch near the top of the range, and the added devices also change which random draws every device takes, so the 30 samples are new draws; the two causes were not separated.
 
-The sign-off run takes 73 minutes on 8 cores, against the 30 minutes that CI aims at; a whole-circuit testbench costs about 0.34 s of one core for every simulated microsecond (400 us of the `offset` deck in 135 s on an otherwise idle machine), and the testbenches of the outputs in every state added about 37 ms of whole-circuit runs. No row was shortened for time.
+CI takes 93 minutes on 8 cores, against the 30 minutes that it aims at; a whole-circuit testbench costs about 0.34 s of one core for every simulated microsecond (400 us of the `offset` deck in 135 s on an otherwise idle machine), and the testbenches of the outputs in every state added about 37 ms of whole-circuit runs. No row was shortened for time.
 
 | Design figure | Value | Testbench |
 |---|---|---|
@@ -137,7 +137,7 @@ The `model` testbench (`model/model_bench.py`, a command testbench of `signoff/m
 
 The class parameters are fitted with scipy's `curve_fit` to the nominal sweeps, and each seeded run's heights and offsets with the shapes held. The offsets are split into the part that the four bumps of a sensor share, which is its buffer's offset, and each bump's own part. `agree_pct` draws one chip for every point of the 2,000-point set from those spreads, with noise from `.noise`, by a seeded numpy generator, and compares the decision with the float classifier. The decision is the argmax, or no class when the lead over the runner-up falls below the dead band that the testbench's own `dead_band` run measures at that corner, which counts as a miss. `fit_err_pct` is the largest difference between the model and the transistors over the three nominal sweeps, in % of the class height. One corner takes about 6 minutes of CPU, three ngspice runs at a time.
 
-The figures below are the `model` testbench's in the `signoff sim` runs of the model rows above, one a corner.
+The figures below are the `model` testbench's in the same run.
 
 | Figure of the `model` testbench (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -171,7 +171,7 @@ The excitation slip was chosen with the model. The model fitted at tt predicts 8
 
 ### Crossings
 
-Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block worked and met every row there. `doc/crossings.md` holds every figure with the command that made it.
+Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. Those runs predate the window comparators, the hold, the buffer clamp and the drivers' inhibit input, which have not been run at the crossings.
 
 ## Use
 
