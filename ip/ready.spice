@@ -51,7 +51,7 @@ xfalldown1 falldown tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16
 xfalldown2 falldown tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ok
-* lvt pull-ups keep okn and the reset nets defined down to about 0.6 V
+* lvt pull-ups on verdict and okn, and lvt pull-downs from restart, so these nets are driven while a low supply returns
 xverdictp verdict compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xverdictn verdict compare vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xokp1 okstack verdict vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

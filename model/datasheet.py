@@ -365,6 +365,13 @@ def class_map(fits, run, path):
     return corner, agreement
 
 
+def row_value(run, row, where):
+    value = dict(run.values.get(row, [])).get(where)
+    if value is None:
+        raise DatasheetError(f"{describe(run)} has no {row} at {where}")
+    return value
+
+
 def settling(run, vdd, path):
     waves = run.folder / "spec" / "step" / SLOW / "step.txt"
     try:
@@ -375,8 +382,8 @@ def settling(run, vdd, path):
         raise DatasheetError(f"{shown(waves)}: {error}") from None
     worst = int(np.argmax(times))
     window, settled = windows[worst], 1e6 * times[worst]
-    said = dict(run.values["settle"]).get(SLOW)
-    if said is None or abs(said - settled) > 0.01:
+    said = row_value(run, "settle", SLOW)
+    if abs(said - settled) > 0.01:
         raise DatasheetError(f"the slowest step in {shown(waves)} settles in {settled:.3f} us, the run said {said} us; "
                              f"benches/step_seq.json or model/measure.py has changed since the run")
     inside = (time >= window["start"] - 10e-6) & (time <= window["end"])
@@ -393,13 +400,6 @@ def settling(run, vdd, path):
     axes.grid(alpha=0.3)
     save(figure, path)
     return window["what"], settled
-
-
-def row_value(run, row, where):
-    value = dict(run.values.get(row, [])).get(where)
-    if value is None:
-        raise DatasheetError(f"{describe(run)} has no {row} at {where}")
-    return value
 
 
 def states(run, vdd, path):
