@@ -25,25 +25,25 @@ $(ENVIRONMENT): requirements.txt
 
 # generated data, in order: width law, classifier and data sets, template pins, bench sequences
 widthlaw: $(ENVIRONMENT)
-	$(PYTHON) model/widthlaw.py --corner tt
+	$(PYTHON) -m stimulus.widthlaw --corner tt
 
 train: $(ENVIRONMENT)
-	$(PYTHON) model/train.py
+	$(PYTHON) -m classifier.train
 
 templates: $(ENVIRONMENT)
-	$(PYTHON) model/pins.py
+	$(PYTHON) -m stimulus.pins
 
 sequences: $(ENVIRONMENT)
-	$(PYTHON) model/sequences.py
+	$(PYTHON) -m stimulus.sequences
 
 plots: $(ENVIRONMENT)
-	$(PYTHON) model/plots.py
+	$(PYTHON) -m reports.plots
 
 classify: $(ENVIRONMENT) layout
-	@$(PYTHON) model/user.py classify --r1 $(R1) --r2 $(R2) --corner $(CORNER) --temp "$(TEMP)"
+	@$(PYTHON) -m commands.user classify --r1 $(R1) --r2 $(R2) --corner $(CORNER) --temp "$(TEMP)"
 
 bump: $(ENVIRONMENT) layout
-	@$(PYTHON) model/user.py bump --cell $(CELL) --corner $(CORNER) --temp "$(TEMP)"
+	@$(PYTHON) -m commands.user bump --cell $(CELL) --corner $(CORNER) --temp "$(TEMP)"
 
 pytest: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
@@ -53,17 +53,17 @@ signoff: $(ENVIRONMENT) layout
 
 # the committed width law, and so the templates, must match the bump that signoff just simulated
 templates-check: $(ENVIRONMENT)
-	$(PYTHON) model/widthlaw.py --log build/signoff/melva/spec/widthlaw/tt/run.log --check
+	$(PYTHON) -m stimulus.widthlaw --log build/signoff/melva/spec/widthlaw/tt/run.log --check
 
 test: pytest signoff templates-check
 	@echo "signoff/pending:"; cat signoff/pending
 
 # error budget per block at each corner, and each block's shortest testbench at the crossings of the ranges
 budget: $(ENVIRONMENT)
-	$(PYTHON) model/budget.py
+	$(PYTHON) -m reports.budget
 
 crossings: $(ENVIRONMENT)
-	$(PYTHON) model/crossings.py
+	$(PYTHON) -m reports.crossings
 
 # the model bench at one corner (tt, ss or ff), for example MODEL_OPTIONS="--seeds 200 --jobs 6" or "--plane 301"
 MODEL_OPTIONS ?=
@@ -78,7 +78,7 @@ model: $(ENVIRONMENT) layout
 
 # doc/datasheet.md's generated part and its plots, from the last whole signoff run of melva
 datasheet: $(ENVIRONMENT)
-	$(PYTHON) model/datasheet.py
+	$(PYTHON) -m reports.datasheet
 
 # the drawn bump array, from the kit's Magic device generators into build/layout
 layout:

@@ -1,13 +1,10 @@
-import sys
 from dataclasses import asdict, dataclass, field
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit
 from scipy.special import expit
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rbf import CLASSES, FEATURES  # noqa: E402
+from classifier.rbf import CLASSES, FEATURES
 
 CELLS = CLASSES * FEATURES
 SPLIT_MAX = 0.3

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import dead_band  # noqa: E402
-from melva_model import (CELLS, NO_CLASS, FitError, Model, Spread, fit_class, fit_error_pct, fit_offsets,  # noqa: E402
+from measure import dead_band
+from model.melva_model import (CELLS, NO_CLASS, FitError, Model, Spread, fit_class, fit_error_pct, fit_offsets,
                          model_to_dict)
-from rbf import CASES, CLASSES, EXCITATION, FEATURES, ROOT, V_HIGH, V_LOW, classify, load_classifier, load_points  # noqa: E402
+from classifier.rbf import CASES, CLASSES, EXCITATION, FEATURES, ROOT, V_HIGH, V_LOW, classify, load_classifier, load_points
 
 SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
 WTA_DECK = ROOT / "benches" / "model_wta.sp"

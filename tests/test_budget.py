@@ -4,8 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-import budget
-import crossings
+from reports import budget
+from reports import crossings
 
 LOG = """Doing analysis at TEMP = 0.000000
 low_in              =  1.500707e-01 from=  8.000000e-05 to=  1.000000e-04

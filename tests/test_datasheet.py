@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-import datasheet
-from datasheet import BEGIN, END, DatasheetError, read_config, read_run, replace_generated, span
+from reports import datasheet
+from reports.datasheet import BEGIN, END, DatasheetError, read_config, read_run, replace_generated, span
 
 ROWS = read_config()[0]
 SHEET = f"# Datasheet\n\nhand text\n\n{BEGIN}\nold table\n{END}\n\nmore hand text\n"

@@ -3,9 +3,9 @@ import re
 import numpy as np
 import pytest
 
-import dead_band
-import model_bench
-from rbf import ROOT
+from measure import dead_band
+from model import model_bench
+from classifier.rbf import ROOT
 
 VDD = 1.8
 DECK = ROOT / "benches" / "dead_band.sp"

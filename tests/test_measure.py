@@ -3,12 +3,12 @@ import json
 import numpy as np
 import pytest
 
-import measure
+from measure import waves
 
 VDD = 1.8
 
 
-def waves(path, time, lines, columns=measure.OUTPUTS):
+def write_waves(path, time, lines, columns=waves.OUTPUTS):
     if lines.shape[1] < len(columns):
         lines = np.column_stack([lines, np.zeros((len(time), len(columns) - lines.shape[1]))])
     header = "time " + " ".join(columns)
@@ -28,14 +28,14 @@ def test_settling_time_is_the_last_entry_into_the_correct_state():
     time = np.linspace(0, 100e-6, 1001)
     lines = one_hot(time, 37e-6, 1, 2)
     window = {"start": 10e-6, "end": 100e-6, "expected": 2}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(27e-6, abs=0.2e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(27e-6, abs=0.2e-6)
 
 
 def test_settling_time_is_the_window_when_the_wrong_line_wins():
     time = np.linspace(0, 100e-6, 1001)
     lines = one_hot(time, 37e-6, 1, 3)
     window = {"start": 10e-6, "end": 100e-6, "expected": 2}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
 
 
 def test_a_glitch_after_settling_counts():
@@ -43,7 +43,7 @@ def test_a_glitch_after_settling_counts():
     lines = one_hot(time, 20e-6, 1, 2)
     lines[(time > 60e-6) & (time < 62e-6), 0] = VDD
     window = {"start": 10e-6, "end": 100e-6, "expected": 2}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(52e-6, abs=0.2e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(52e-6, abs=0.2e-6)
 
 
 def test_half_swing_is_not_settled():
@@ -51,7 +51,7 @@ def test_half_swing_is_not_settled():
     lines = one_hot(time, 20e-6, 1, 2)
     lines[:, 2] *= 0.7
     window = {"start": 10e-6, "end": 100e-6, "expected": 2}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
 
 
 def test_agreement_counts_only_one_hot_matches():
@@ -63,7 +63,7 @@ def test_agreement_counts_only_one_hot_matches():
     lines[(time >= 300e-6) & (time < 450e-6), 3] = VDD
     lines[time >= 450e-6, 3] = VDD         # point 3 agrees
     windows = [{"start": 150e-6 * i, "end": 150e-6 * (i + 1), "expected": k} for i, k in enumerate([0, 2, 2, 3])]
-    percent, hits = measure.agreement(time, lines, VDD, windows)
+    percent, hits = waves.agreement(time, lines, VDD, windows)
     assert percent == pytest.approx(50.0)
     assert hits == [True, False, False, True]
 
@@ -75,15 +75,15 @@ def test_count_high_finds_zero_one_and_two():
     lines[time >= 200e-6, 0] = VDD
     lines[time >= 200e-6, 3] = VDD
     windows = [{"start": 100e-6 * i, "end": 100e-6 * (i + 1), "expected": 0} for i in range(3)]
-    assert measure.count_high(time, lines, VDD, windows) == [0, 1, 2]
+    assert waves.count_high(time, lines, VDD, windows) == [0, 1, 2]
 
 
 def test_final_winner_and_its_time(tmp_path):
     time = np.linspace(0, 150e-6, 1501)
     lines = one_hot(time, 45e-6, 0, 3)
-    assert measure.final_winner(time, lines, VDD, 20e-6) == (3, pytest.approx(25e-6, abs=0.2e-6))
+    assert waves.final_winner(time, lines, VDD, 20e-6) == (3, pytest.approx(25e-6, abs=0.2e-6))
     lines[-1, 1] = VDD
-    assert measure.final_winner(time, lines, VDD, 20e-6)[0] == -1
+    assert waves.final_winner(time, lines, VDD, 20e-6)[0] == -1
 
 
 @pytest.mark.parametrize("winner", [1, 2])
@@ -92,14 +92,14 @@ def test_close_pair_settles_on_either_line(winner):
     lines = one_hot(time, 41e-6, 0, winner)
     for expected in (1, 2):
         window = {"start": 10e-6, "end": 100e-6, "expected": expected, "accepted": [expected, 3 - expected]}
-        assert measure.settling_time(time, lines, VDD, window) == pytest.approx(31e-6, abs=0.2e-6)
+        assert waves.settling_time(time, lines, VDD, window) == pytest.approx(31e-6, abs=0.2e-6)
 
 
 def test_close_pair_that_stays_on_the_start_line_is_the_window():
     time = np.linspace(0, 100e-6, 1001)
     lines = one_hot(time, 0, 0, 0)
     window = {"start": 10e-6, "end": 100e-6, "expected": 1, "accepted": [1, 2]}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
 
 
 def test_close_pair_ending_with_both_lines_high_is_the_window():
@@ -107,7 +107,7 @@ def test_close_pair_ending_with_both_lines_high_is_the_window():
     lines = one_hot(time, 30e-6, 0, 1)
     lines[time >= 70e-6, 2] = VDD
     window = {"start": 10e-6, "end": 100e-6, "expected": 1, "accepted": [1, 2]}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(90e-6)
 
 
 def test_hand_over_inside_a_close_pair_counts_from_the_last_line():
@@ -116,7 +116,7 @@ def test_hand_over_inside_a_close_pair_counts_from_the_last_line():
     lines[time >= 55e-6, 1] = 0
     lines[time >= 55e-6, 2] = VDD
     window = {"start": 10e-6, "end": 100e-6, "expected": 1, "accepted": [1, 2]}
-    assert measure.settling_time(time, lines, VDD, window) == pytest.approx(45e-6, abs=0.2e-6)
+    assert waves.settling_time(time, lines, VDD, window) == pytest.approx(45e-6, abs=0.2e-6)
 
 
 @pytest.mark.parametrize("close, plain, worst, slowest", [(145e-6, 320e-6, 45, "a"), (115e-6, 340e-6, 40, "b")])
@@ -127,11 +127,11 @@ def test_step_main_gates_close_pairs_with_the_rest(tmp_path, monkeypatch, capsys
     lines[time >= plain, 3] = VDD
     sequence = {"windows": [{"start": 100e-6, "end": 200e-6, "expected": 1, "accepted": [1, 2], "what": "a"},
                             {"start": 300e-6, "end": 400e-6, "expected": 3, "what": "b"}]}
-    monkeypatch.setattr(measure, "ROOT", tmp_path)
+    monkeypatch.setattr(waves, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "step_seq.json").write_text(json.dumps(sequence))
-    waves(tmp_path / "step.txt", time, lines)
-    assert measure.main(["step", "--waves", str(tmp_path / "step.txt"), "--vdd", "1.8"]) == 0
+    write_waves(tmp_path / "step.txt", time, lines)
+    assert waves.main(["step", "--waves", str(tmp_path / "step.txt"), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
     assert f"\nsettle_us = {worst:.3f}" in out
     assert f"* slowest: {slowest}" in out
@@ -143,13 +143,13 @@ def test_garbled_close_pair_fails(tmp_path, accepted):
     path = tmp_path / "step_seq.json"
     path.write_text(json.dumps({"windows": [{"start": 0, "end": 1e-4, "expected": 1, "accepted": accepted, "what": "a"}]}))
     with pytest.raises(ValueError):
-        measure.read_windows(path)
+        waves.read_windows(path)
 
 
 def test_read_waves_round_trip(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     lines = np.outer(np.linspace(0, 1, 11), [1, 2, 3, 4])
-    got_time, got_lines = measure.read_waves(waves(tmp_path / "w.txt", time, lines))
+    got_time, got_lines = waves.read_waves(write_waves(tmp_path / "w.txt", time, lines))
     assert np.allclose(got_time, time)
     assert np.allclose(got_lines[:, 3], 4 * np.linspace(0, 1, 11))
 
@@ -160,33 +160,33 @@ def test_garbled_waves_fail(tmp_path, text):
     path = tmp_path / "w.txt"
     path.write_text(text)
     with pytest.raises(ValueError):
-        measure.read_waves(path)
+        waves.read_waves(path)
 
 
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
-        measure.read_waves(tmp_path / "none.txt")
+        waves.read_waves(tmp_path / "none.txt")
 
 
 def test_sample_outside_the_run_fails():
     time = np.linspace(0, 100e-6, 11)
     with pytest.raises(ValueError):
-        measure.lines_at(time, np.zeros((11, 4)), 200e-6)
+        waves.lines_at(time, np.zeros((11, 4)), 200e-6)
 
 
 def test_levels_follow_the_supply_at_each_moment():
     lines = np.array([[0.5, 0.3], [0.5, 0.9], [0.2, 0.2]])
     supply = np.array([0.8, 1.6, 0.3])
-    assert measure.logic_levels(lines, supply).tolist() == [[True, False], [False, True], [False, False]]
+    assert waves.logic_levels(lines, supply).tolist() == [[True, False], [False, True], [False, False]]
 
 
 def test_overlap_shorter_than_a_transition_is_not_two_lines():
     time = np.linspace(0, 100e-6, 10001)
     lines = one_hot(time, 40e-6, 0, 1)
     lines[(time >= 39.6e-6) & (time < 40e-6), 1] = VDD
-    assert measure.most_lines_high(time, lines, VDD, 0) == 1
+    assert waves.most_lines_high(time, lines, VDD, 0) == 1
     lines[(time >= 38e-6) & (time < 40e-6), 1] = VDD
-    assert measure.most_lines_high(time, lines, VDD, 0) == 2
+    assert waves.most_lines_high(time, lines, VDD, 0) == 2
 
 
 def fault_waves(time, events):
@@ -201,12 +201,12 @@ def test_open_event_settles_on_the_fault_line_and_counts_strays():
     time = np.linspace(0, 200e-6, 20001)
     window = {"start": 100e-6, "end": 200e-6, "expected": 4, "event": "open", "allowed": [2]}
     lines = fault_waves(time, [(2, 0, 105e-6), (4, 103e-6, 1.0)])
-    worst, stray = measure.event_figures(time, lines, VDD, [window])
+    worst, stray = waves.event_figures(time, lines, VDD, [window])
     assert worst["open"] == pytest.approx(5.0, abs=0.05) and stray == 0
-    assert measure.most_lines_high(time, lines, VDD, 0) == 2
+    assert waves.most_lines_high(time, lines, VDD, 0) == 2
 
     lines = fault_waves(time, [(2, 0, 101e-6), (0, 101e-6, 130e-6), (4, 125e-6, 1.0)])
-    worst, stray = measure.event_figures(time, lines, VDD, [window])
+    worst, stray = waves.event_figures(time, lines, VDD, [window])
     assert worst["open"] == pytest.approx(30.0, abs=0.05) and stray == 1
 
 
@@ -214,7 +214,7 @@ def test_fault_that_falls_while_open_is_the_window():
     time = np.linspace(0, 200e-6, 20001)
     window = {"start": 100e-6, "end": 200e-6, "expected": 4, "event": "short", "allowed": [1]}
     lines = fault_waves(time, [(1, 0, 102e-6), (4, 102e-6, 180e-6), (1, 180e-6, 1.0)])
-    worst, _ = measure.event_figures(time, lines, VDD, [window])
+    worst, _ = waves.event_figures(time, lines, VDD, [window])
     assert worst["short"] == pytest.approx(100.0)
 
 
@@ -222,7 +222,7 @@ def test_unknown_event_fails(tmp_path):
     path = tmp_path / "faults_seq.json"
     path.write_text(json.dumps({"windows": [{"start": 0, "end": 1e-4, "expected": 4, "event": "cut", "what": "a"}]}))
     with pytest.raises(ValueError):
-        measure.read_events(path)
+        waves.read_events(path)
 
 
 def ramp(time, start, length, top=VDD):
@@ -237,7 +237,7 @@ def test_first_output_counts_from_the_supply_and_sees_early_lines(rise, early):
     if early:
         lines[(time >= 30e-6) & (time < 40e-6), 1] = VDD
     lines = np.minimum(lines, supply[:, None])
-    seconds, seen = measure.first_output(time, lines, supply, 3, 0.0, 1.62)
+    seconds, seen = waves.first_output(time, lines, supply, 3, 0.0, 1.62)
     assert seconds == pytest.approx(rise - 9e-6, abs=0.05e-6)
     assert seen == early
 
@@ -246,7 +246,7 @@ def test_first_output_of_the_wrong_line_is_the_rest_of_the_run():
     time = np.linspace(0, 400e-6, 4001)
     supply = ramp(time, 0, 10e-6)
     lines = np.minimum(fault_waves(time, [(2, 150e-6, 1.0)]), supply[:, None])
-    seconds, seen = measure.first_output(time, lines, supply, 4, 0.0, 1.62)
+    seconds, seen = waves.first_output(time, lines, supply, 4, 0.0, 1.62)
     assert seconds == pytest.approx(391e-6, abs=0.2e-6) and seen
 
 
@@ -254,22 +254,22 @@ def test_first_output_counts_from_the_last_rise_after_a_cut():
     time = np.linspace(0, 600e-6, 60001)
     supply = ramp(time, 0, 10e-6) - ramp(time, 300e-6, 1e-6) + ramp(time, 321e-6, 10e-6)
     lines = np.minimum(fault_waves(time, [(0, 150e-6, 300e-6), (0, 450e-6, 1.0)]), supply[:, None])
-    seconds, seen = measure.first_output(time, lines, supply, 0, 300e-6, 1.62)
+    seconds, seen = waves.first_output(time, lines, supply, 0, 300e-6, 1.62)
     assert seconds == pytest.approx(450e-6 - 330e-6, abs=0.05e-6) and not seen
 
 
 def test_supply_that_never_arrives_fails():
     time = np.linspace(0, 100e-6, 101)
     with pytest.raises(ValueError):
-        measure.first_output(time, np.zeros((101, 5)), np.full(101, 1.0), 0, 0.0, 1.62)
+        waves.first_output(time, np.zeros((101, 5)), np.full(101, 1.0), 0, 0.0, 1.62)
 
 
 def test_changes_count_every_edge_after_the_start():
     time = np.linspace(0, 100e-6, 1001)
     supply = np.full(len(time), VDD)
     lines = fault_waves(time, [(1, 0, 60e-6), (1, 70e-6, 1.0), (2, 60e-6, 70e-6)])
-    assert measure.changes(time, lines, supply, 10e-6) == 2
-    assert measure.changes(time, lines, supply, 65e-6) == 1
+    assert waves.changes(time, lines, supply, 10e-6) == 2
+    assert waves.changes(time, lines, supply, 65e-6) == 1
 
 
 def test_a_plain_step_may_pass_a_third_class_but_a_return_may_not():
@@ -277,4 +277,4 @@ def test_a_plain_step_may_pass_a_third_class_but_a_return_may_not():
     lines = fault_waves(time, [(2, 0, 110e-6), (0, 110e-6, 114e-6), (1, 114e-6, 1.0)])
     for event, strays in (("hold", 0), ("return", 1)):
         window = {"start": 100e-6, "end": 200e-6, "expected": 1, "event": event, "allowed": [2]}
-        assert measure.event_figures(time, lines, VDD, [window])[1] == strays
+        assert waves.event_figures(time, lines, VDD, [window])[1] == strays

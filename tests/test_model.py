@@ -3,11 +3,11 @@ import json
 import numpy as np
 import pytest
 
-import dead_band
-from melva_model import (NO_CLASS, Cell, FitError, Klass, Model, Spread, doublet, fit_class, fit_error_pct, fit_offsets,
+from measure import dead_band
+from model.melva_model import (NO_CLASS, Cell, FitError, Klass, Model, Spread, doublet, fit_class, fit_error_pct, fit_offsets,
                          model_from_dict, model_to_dict, pick)
-from model_bench import AGREEMENT_SEED, FAILED, SET2000, BenchError, compose, printed, read_table
-from rbf import CASES, load_points
+from model.model_bench import AGREEMENT_SEED, FAILED, SET2000, BenchError, compose, printed, read_table
+from classifier.rbf import CASES, load_points
 
 MODEL_CASE = CASES / "model_tt.json"
 

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-import sequences
+from stimulus import sequences
 
 MEANS = np.array([[0.2, 0.2], [0.4, 0.2], [0.2, 0.4], [0.4, 0.4]])
 SIGMAS = np.full((4, 2), 0.06)

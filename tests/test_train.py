@@ -4,9 +4,9 @@ import re
 import numpy as np
 import pytest
 
-import rbf
-import train
-import widthlaw
+from classifier import rbf
+from classifier import train
+from stimulus import widthlaw
 
 
 def test_committed_data_sets_are_what_the_generator_writes(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import user
+from commands import user
 
 
 def test_ohms_reads_suffixes():

@@ -3,8 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_waves, settling_time  # noqa: E402
+from measure.waves import read_waves, settling_time
 
 # the class peak and the windows of benches/dead_band.sp
 PEAK = 41.7e-9

@@ -5,12 +5,11 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rbf import CASES, ROOT, V_HIGH, V_LOW, classify, load_classifier, load_points  # noqa: E402
-from widthlaw import load_widthlaw  # noqa: E402
+from classifier.rbf import CASES, ROOT, V_HIGH, V_LOW, classify, load_classifier, load_points
+from stimulus.widthlaw import load_widthlaw
 
 DOC = ROOT / "doc"
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]

@@ -2,14 +2,12 @@ import argparse
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pins import CELLS, cell_pins  # noqa: E402
-from rbf import EXCITATION, ROOT, load_classifier, resistance  # noqa: E402
-from widthlaw import load_widthlaw  # noqa: E402
+from stimulus.pins import CELLS, cell_pins
+from classifier.rbf import EXCITATION, ROOT, load_classifier, resistance
+from stimulus.widthlaw import load_widthlaw
 
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "ss_cold": "ss_cold", "ff_hot": "ff_hot"}
 # a shorted sensor reads about 1 kOhm and an open one 1 GOhm; outside 300k to 900k the fault line rises

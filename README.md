@@ -191,7 +191,7 @@ The project needs the sign-off command `signoff`, installed on the design machin
 
 `make classify` takes R1 and R2 from 1k (a shorted sensor) to 1g (an open one), of which 300k to 900k is the sensor range, CORNER as tt, ss or ff (the corners of the specification, with their supplies), and TEMP from 0 to 70 C. `make bump` takes CELL from 0 to 7, where cell = 2 × class + sensor. Anything else gets a one-line error and runs nothing.
 
-The generated files are remade in this order, each by its own target: `make widthlaw` (the bump's width law at tt, `model/widthlaw.json`), `make train` (the classifier and the data sets in `tests/cases/`, with each trained width bounded to the reachable range of the width law and the float accuracy that the bound costs printed), `make templates` (`benches/templates.spice`), `make sequences` (the sensor sequences of the system testbenches) and `make plots` (`doc/widthlaw.png` and `doc/classes.png`, drawn from the width law and the classifier). After `signoff run`, `make templates-check` compares the committed width law with the one just simulated, so the templates always match the current bump.
+The generated files are remade in this order, each by its own target: `make widthlaw` (the bump's width law at tt, `stimulus/widthlaw.json`), `make train` (the classifier and the data sets in `tests/cases/`, with each trained width bounded to the reachable range of the width law and the float accuracy that the bound costs printed), `make templates` (`benches/templates.spice`), `make sequences` (the sensor sequences of the system testbenches) and `make plots` (`doc/widthlaw.png` and `doc/classes.png`, drawn from the width law and the classifier). After `signoff run`, `make templates-check` compares the committed width law with the one just simulated, so the templates always match the current bump.
 
 ## Layout of the repository
 
@@ -200,7 +200,12 @@ The generated files are remade in this order, each by its own target: `make widt
 | `ip/` | One SPICE subcircuit a block (`bias`, `buffer`, `bump`, `bump_array`, `wta`, `outdrv`, `window`, `ready`) and the top level `melva.spice` |
 | `layout/` | The Magic script of the bump array and its picture generator |
 | `benches/` | ngspice testbenches, the template DAC and the generated sequences |
-| `model/` | Training, width law, pin mapping, sequences, waveform measurements, the error budget, the crossing runs, the MELVA model with its testbench driver, and the datasheet generator |
+| `model/` | The MELVA model and its command testbench |
+| `classifier/` | The float Gaussian RBF classifier and its training, which writes the data sets in `tests/cases/` |
+| `stimulus/` | The bump's width law, the template pins and the sensor and supply sequences of the system testbenches |
+| `measure/` | Post-processing of testbench runs: waveform judgements and the dead band |
+| `reports/` | The datasheet, the error budget, the crossing runs and the document plots |
+| `commands/` | The user commands behind `make classify` and `make bump` |
 | `signoff/` | The locked limits, the configurations `melva.toml` and `bump_array.toml`, and the pending list |
 | `tests/` | pytest files, generated data in `cases/`, planted faults in `faults/` |
 | `doc/` | Datasheet, design review, design notes, crossings, plots and the layout picture |
