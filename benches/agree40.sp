@@ -13,4 +13,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata agree40.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault)
+rusage time
 .endc

@@ -81,5 +81,6 @@ let unit_p_na = ip*1e9
 let unit_n_na = in*1e9
 let bias_ua = (-isup - s1a_v/300k - s2a_v/900k)*1e6
 print iref_v exc_err_pct unit_p_na unit_n_na bias_ua
+rusage time
 .endc
 .end

@@ -17,4 +17,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata classify.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault)
+rusage time
 .endc

@@ -52,5 +52,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata dead_band.txt v(cls0) v(cls1) v(cls2) v(cls3) v(vddcore)
+rusage time
 .endc
 .end

@@ -25,5 +25,6 @@ run
 setplot noise2
 let vn_mv = inoise_total*1e3
 print vn_mv
+rusage time
 .endc
 .end

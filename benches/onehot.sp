@@ -16,4 +16,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata onehot.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault)
+rusage time
 .endc

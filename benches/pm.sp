@@ -50,5 +50,6 @@ let pm_deg = min(pm_l, pm_h)
 let ugf_khz = min(ugf_l, ugf_h)/1e3
 let gain_db = min(gain_l, gain_h)
 print pm_deg ugf_khz gain_db
+rusage time
 .endc
 .end

@@ -14,3 +14,4 @@ xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw
 .meas tran power2 avg par('-1e6*v(vdd)*i(vsupply)') from={end2-50u} to={end2}
 .meas tran power3 avg par('-1e6*v(vdd)*i(vsupply)') from={end3-50u} to={end3}
 .meas tran power_uw param='max(max(power0, power1), max(power2, power3))'
+.meas tran supply_ua param='power_uw/vdd'

@@ -21,4 +21,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault) v(vdd)
+rusage time
 .endc

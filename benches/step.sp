@@ -26,4 +26,5 @@ let lows[2] = ic2_v
 let lows[3] = ic3_v
 let ic_min_v = vecmin(lows)
 print ic_min_v
+rusage time
 .endc

@@ -17,4 +17,5 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata supply_step.txt v(cls0) v(cls1) v(cls2) v(cls3) v(fault) v(vdd)
+rusage time
 .endc

@@ -173,5 +173,6 @@ while k < 16
 end
 
 print wta_ua ic_v_min ic_v_max t2_vds_mv overshoot_pct settle_us tie_settle_us tie_settle_a_us tie_settle_b_us tie_settle_c_us two_high_us near_tie_open
+rusage time
 .endc
 .end

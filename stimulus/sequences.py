@@ -9,13 +9,15 @@ from classifier.rbf import CASES, CLASSES, ROOT, V_HIGH, V_LOW, classify, load_c
 BENCHES = ROOT / "benches"
 EDGE = 1e-6
 START = 200e-6
-AGREE_HOLD = 150e-6
-STEP_PRESET = 100e-6
-STEP_WINDOW = 100e-6
+# 1.2 times the 50 us settling bar, so a late line still fails its row
+SETTLE_WINDOW = 60e-6
+AGREE_HOLD = SETTLE_WINDOW
+STEP_PRESET = SETTLE_WINDOW
+STEP_WINDOW = SETTLE_WINDOW
 POWER_HOLD = 100e-6
-ONEHOT_HOLD = 150e-6
+ONEHOT_HOLD = SETTLE_WINDOW
 CLOSE_CALL_MARGIN = 0.25
-EVENT_HOLD = 100e-6
+EVENT_HOLD = SETTLE_WINDOW
 CLEAR_OPEN = 1e-3
 STEP_LEAD = 0.10
 OPEN, SHORT = 1e9, 1e3
@@ -23,6 +25,10 @@ OPEN, SHORT = 1e9, 1e3
 CLAMPED = 0.70
 SUPPLY_RANGE = (1.62, 1.98)
 CUT = 21e-6
+# a held line drops about 15 us after a 1.8 to 1.38 V step, so each step is watched for 50 us
+STEP_SPACING = 50e-6
+# from the supply's last pass through 1.62 V, 1.2 times the 300 us power-up bar
+POWERUP_WINDOW = 370e-6
 FAULT_LINE = CLASSES
 # the window ends are 30 mV outside the sensor range, so these sit inside and outside it
 RANGE_ENDS = ((V_LOW, V_HIGH), (V_HIGH, V_LOW))
@@ -71,11 +77,7 @@ def margins(currents):
 
 def step_list(means, sigmas, set40):
     """(start, end, what, accepted) for every step of the settling bench; accepted lists the lines of a close pair, else None."""
-    steps = []
-    for a in range(CLASSES):
-        for b in range(CLASSES):
-            if a != b:
-                steps.append((means[a], means[b], f"mean {a} to mean {b}", None))
+    steps = [(means[a], means[b], f"mean {a} to mean {b}", None) for a, b in mean_tour()]
 
     currents = relative_currents(set40, means, sigmas)
     winner = currents.max(axis=1)
@@ -101,6 +103,20 @@ def step_list(means, sigmas, set40):
         steps.append((means[far], set40[index], f"third mean {far} to close call {index} between {pair[0]} and {pair[1]}, "
                       f"lead {100 * lead[index]:.0f} %", pair))
     return steps
+
+
+def mean_tour(count=CLASSES):
+    """Every ordered pair of class means once, as one closed walk, so each step starts where the last one ended."""
+    unused = {a: [b for b in range(count) if b != a] for a in range(count)}
+    stack, walk = [0], []
+    while stack:
+        here = stack[-1]
+        if unused[here]:
+            stack.append(unused[here].pop(0))
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    return list(zip(walk[:-1], walk[1:]))
 
 
 def far_points(means, sigmas):
@@ -132,15 +148,20 @@ def agree40(means, sigmas):
 def step(means, sigmas):
     set40, _, _ = load_points(CASES / "set40.csv")
     steps = step_list(means, sigmas, set40)
-    points, holds = [], []
+    points, holds, judged = [], [], []
     for start, end, _, _ in steps:
-        points += [start, end]
-        holds += [STEP_PRESET, STEP_WINDOW]
+        if not points or not np.allclose(points[-1], start):
+            points.append(start)
+            holds.append(STEP_PRESET)
+        points.append(end)
+        holds.append(STEP_WINDOW)
+        judged.append(len(points) - 1)
     times, r1, r2, ends = schedule(np.array(points), holds)
     targets = classify(np.array([end for _, end, _, _ in steps]), means, sigmas)
     windows = []
     for i, ((_, _, what, accepted), k) in enumerate(zip(steps, targets)):
-        window = {"start": ends[2 * i + 1] - STEP_WINDOW, "end": ends[2 * i + 1], "expected": int(k), "what": what}
+        end = ends[judged[i]]
+        window = {"start": end - STEP_WINDOW, "end": end, "expected": int(k), "what": what}
         if accepted is not None:
             window["accepted"] = accepted
         windows.append(window)
@@ -232,15 +253,15 @@ def supply_step(means, sigmas):
     index = min((i for i in range(len(set40)) if lead[i] >= STEP_LEAD), key=lambda i: lead[i])
     point = set40[index]
     low, high = SUPPLY_RANGE
-    first = 400e-6
+    first = 300e-6
     levels = [high, low, high, low]
     supply = ["0 0", f"10u {{vdd}}", f"{first * 1e6:.0f}u {{vdd}}"]
     for step, level in enumerate(levels):
-        at = first + 100e-6 * step
+        at = first + STEP_SPACING * step
         if step:
             supply.append(f"{at * 1e6:.0f}u {levels[step - 1]}")
         supply.append(f"{(at + EDGE) * 1e6:.0f}u {level}")
-    stop = first + 100e-6 * len(levels)
+    stop = first + STEP_SPACING * len(levels)
     r1, r2 = resistance(point)
     deck = [f"* {GENERATED}",
             f"* point {index} of the 40-point set, lead {100 * lead[index]:.1f} %",
@@ -259,13 +280,13 @@ def powerup(means, sigmas):
     point = means[CLASSES - 1]
     klass = int(classify(np.array([point]), means, sigmas)[0])
     r1, r2 = resistance(point)
-    cut = 350e-6
+    cut = 300e-6
     # the cut falls in 1 us and stays at 0 V for 20 us, and lines are judged from its end
-    cases = [("10 us ramp", 10e-6, None, r1, klass, 500e-6),
-             ("1 ms ramp", 1e-3, None, r1, klass, 1.5e-3),
-             ("20 us cut to 0 V after the first output", 10e-6, cut, r1, klass, cut + 500e-6),
-             ("10 us ramp, sensor 1 open", 10e-6, None, OPEN, FAULT_LINE, 500e-6),
-             ("10 us ramp, sensor 1 shorted", 10e-6, None, SHORT, FAULT_LINE, 500e-6)]
+    cases = [("10 us ramp", 10e-6, None, r1, klass, 10e-6 + POWERUP_WINDOW),
+             ("1 ms ramp", 1e-3, None, r1, klass, 1e-3 + POWERUP_WINDOW),
+             ("20 us cut to 0 V after the first output", 10e-6, cut, r1, klass, cut + CUT + 10e-6 + POWERUP_WINDOW),
+             ("10 us ramp, sensor 1 open", 10e-6, None, OPEN, FAULT_LINE, 10e-6 + POWERUP_WINDOW),
+             ("10 us ramp, sensor 1 shorted", 10e-6, None, SHORT, FAULT_LINE, 10e-6 + POWERUP_WINDOW)]
 
     def pick(values, unit=""):
         text = f"{values[-1]}{unit}"

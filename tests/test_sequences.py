@@ -119,3 +119,21 @@ def test_window_holds_straddle_the_window_pins():
         assert all(low < v < high for v in point)
     for point in sequences.OUTSIDE:
         assert any(v < low or v > high for v in point)
+
+
+def test_mean_tour_takes_every_ordered_pair_once_in_one_walk():
+    tour = sequences.mean_tour(4)
+    assert sorted(tour) == [(a, b) for a in range(4) for b in range(4) if a != b]
+    assert all(first[1] == second[0] for first, second in zip(tour, tour[1:]))
+
+
+def test_step_windows_follow_each_other_or_a_preset(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequences, "BENCHES", tmp_path)
+    means, sigmas = sequences.load_classifier()
+    sequences.step(means, sigmas)
+    windows = json.loads((tmp_path / "step_seq.json").read_text())["windows"]
+    assert all(w["end"] - w["start"] == pytest.approx(sequences.STEP_WINDOW) for w in windows)
+    gaps = [later["start"] - earlier["end"] for earlier, later in zip(windows, windows[1:])]
+    assert all(gap == pytest.approx(0) or gap == pytest.approx(sequences.STEP_PRESET) for gap in gaps)
+    # the twelve steps between means run back to back, and each other step has its own preset
+    assert sum(gap == pytest.approx(0) for gap in gaps) >= 11
