@@ -8,6 +8,11 @@ xdut vdd 0 iref s1 s2 vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7 vw0 vw1 vw2 vw3 vw4 vw5 vw
 
 .tran 0.5u {tstop}
 
+* buffer outputs on their clamps while sensor 1 (window 1) and then sensor 2 (window 3) is open
+.meas tran clamp1_v max v(xdut.x1) from={end0+5u} to={end1}
+.meas tran clamp2_v max v(xdut.x2) from={end2+5u} to={end3}
+.meas tran clamp_v param='max(clamp1_v, clamp2_v)'
+
 .control
 run
 set wr_singlescale

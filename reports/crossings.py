@@ -36,6 +36,10 @@ BLOCKS = (
     ("bump", "bump", ("peak_na", "mean_mv", "width_mv", "gain", "floor_pct")),
     ("wta and outdrv", "wtastep", ("overshoot_pct", "settle_us", "tie_settle_c_us", "two_high_us", "t2_vds_mv",
                                    "ic_v_min")),
+    ("window", "window", ("lo_trip_mv", "lo_clear_mv", "hi_trip_mv", "hi_clear_mv", "t_open_us", "t_short_us",
+                          "t_return_us", "i_window_na")),
+    ("buffer clamp and inhibit", "faults", ("clamp_v", "open_us", "short_us", "return_us", "stray_lines",
+                                            "lines_high_max")),
     ("whole circuit", "power", ("power_uw",)),
     ("whole circuit", "classify", ("winner", "settle_us")),
 )

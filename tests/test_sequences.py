@@ -137,3 +137,23 @@ def test_step_windows_follow_each_other_or_a_preset(tmp_path, monkeypatch):
     assert all(gap == pytest.approx(0) or gap == pytest.approx(sequences.STEP_PRESET) for gap in gaps)
     # the twelve steps between means run back to back, and each other step has its own preset
     assert sum(gap == pytest.approx(0) for gap in gaps) >= 11
+
+
+def test_the_faults_deck_reads_its_clamps_in_the_open_windows():
+    deck = (sequences.BENCHES.parent / "benches" / "faults.sp").read_text()
+    assert "from={end0+5u} to={end1}" in deck and "from={end2+5u} to={end3}" in deck
+    windows = json.loads((sequences.BENCHES / "faults_seq.json").read_text())["windows"]
+    assert [w["event"] for w in windows[:4]] == ["hold", "open", "return", "open"]
+    text = (sequences.BENCHES / "faults_seq.spice").read_text()
+    r1 = text.split("vr1ctl r1ctl 0 pwl(")[1].split(")")[0].split()
+    r2 = text.split("vr2ctl r2ctl 0 pwl(")[1].split(")")[0].split()
+
+    def at(pairs, seconds):
+        times = [float(t[:-1]) * 1e-6 for t in pairs[::2]]
+        values = [float(v) for v in pairs[1::2]]
+        return np.interp(seconds, times, values)
+
+    middle1 = (windows[1]["start"] + windows[1]["end"]) / 2
+    middle3 = (windows[3]["start"] + windows[3]["end"]) / 2
+    assert at(r1, middle1) == sequences.OPEN and at(r2, middle1) < sequences.OPEN
+    assert at(r2, middle3) == sequences.OPEN and at(r1, middle3) < sequences.OPEN
