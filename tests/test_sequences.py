@@ -141,7 +141,8 @@ def test_step_windows_follow_each_other_or_a_preset(tmp_path, monkeypatch):
 
 def test_the_faults_deck_reads_its_clamps_in_the_open_windows():
     deck = (sequences.BENCHES.parent / "benches" / "faults.sp").read_text()
-    assert "from={end0+5u} to={end1}" in deck and "from={end2+5u} to={end3}" in deck
+    assert "open1_from={end0+5u}" in deck and "open1_to={end1}" in deck
+    assert "open2_from={end2+5u}" in deck and "open2_to={end3}" in deck
     windows = json.loads((sequences.BENCHES / "faults_seq.json").read_text())["windows"]
     assert [w["event"] for w in windows[:4]] == ["hold", "open", "return", "open"]
     text = (sequences.BENCHES / "faults_seq.spice").read_text()
