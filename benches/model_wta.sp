@@ -50,5 +50,6 @@ meas tran down23 when share23=0 cross=1 from=600u to=720u
 let balance01_pct = 100*((0.6 + 0.8*(up01 - 120u)/120u + 1.4 - 0.8*(down01 - 240u)/120u)/2 - 1)
 let balance23_pct = 100*((0.6 + 0.8*(up23 - 480u)/120u + 1.4 - 0.8*(down23 - 600u)/120u)/2 - 1)
 print balance01_pct balance23_pct
+rusage time
 .endc
 .end

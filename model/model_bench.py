@@ -12,14 +12,18 @@ import numpy as np
 
 from measure import dead_band
 from model.melva_model import (CELLS, NO_CLASS, FitError, Model, Spread, fit_class, fit_error_pct, fit_offsets,
-                         model_to_dict)
+                               model_from_dict, model_to_dict)
 from classifier.rbf import CASES, CLASSES, EXCITATION, FEATURES, ROOT, V_HIGH, V_LOW, classify, load_classifier, load_points
 
 SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
+HELD_DECK = ROOT / "benches" / "model_held.sp"
 WTA_DECK = ROOT / "benches" / "model_wta.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 DEAD_BAND_DECK = ROOT / "benches" / "dead_band.sp"
+EXCITATION_DECK = ROOT / "benches" / "model_excitation.sp"
+TOP = ROOT / "ip" / "melva.spice"
 SET2000 = CASES / "set2000.csv"
+MODEL_CASE = CASES / "model_tt.json"
 FIRST_SEED = 101
 SEEDS = 4
 AGREEMENT_SEED = 20261222
@@ -31,12 +35,20 @@ HOLD = 30e-6
 RAMP = 200e-6
 EDGE = 1e-6
 REDUCED_SIGMAS = 1.2
+# the whole circuit's power-up, whose last 50 us give the datasheet's power by block
+HELD_TIME = 150e-6
+# class currents are compared over the last microseconds of both power-ups
+COMPARED = 20e-6
 SPAN = 0.6
 # the ramps are read from this far inside their turns, where the two directions no longer cancel
 EDGE_MARGIN = 0.008
 CURRENTS = [f"i(vmeas{k})" for k in range(CLASSES)]
 BALANCES = ("balance01_pct", "balance23_pct")
 LINES = [f"v(cls{k})" for k in range(CLASSES)]
+# supply meters of the top level's instances, by the start of the instance name
+SUPPLIES = (("xbias", "bias"), ("xbuf", "buffers"), ("xarray", "array"), ("xwta", "wta"), ("xdrv", "drivers"),
+            ("xwindow", "window"), ("xready", "ready"))
+HELD_NAMES = ["v(s1)", "v(s2)"] + CURRENTS + [f"i(vsup_{group})" for _, group in SUPPLIES]
 FAILED = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector)", re.IGNORECASE | re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -256,6 +268,74 @@ def stacked(sweeps, klass):
     return v1, v2, vr1, vr2, current
 
 
+# the whole circuit at the held point
+
+def whole_circuit(path=TOP):
+    """The body of .subckt melva as a top level, with a meter on each block's supply and on each class node."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    lines = text.splitlines()
+    starts = [n for n, line in enumerate(lines) if re.match(r"^\s*\.subckt\s+melva\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise BenchError(f"{path}: no single .subckt melva")
+    ends = [n for n, line in enumerate(lines) if n > starts[0] and re.match(r"^\s*\.ends", line, re.IGNORECASE)]
+    if not ends:
+        raise BenchError(f"{path}: .subckt melva has no .ends")
+
+    kept = [f"vsup_{group} vdd vdd_{group} 0" for _, group in SUPPLIES]
+    kept += [f"vmeas{k} ic{k} wta{k} 0" for k in range(CLASSES)]
+    metered = set()
+    for line in lines[starts[0] + 1:ends[0]]:
+        words = ["0" if word == "vss" else word for word in line.split()]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower().startswith("x"):
+            group = next((group for start, group in SUPPLIES if words[0].lower().startswith(start)), None)
+            if group is None or len(words) < 3 or words[1] != "vdd":
+                raise BenchError(f"{path}: {words[0]} has no supply meter in the model testbench")
+            words[1] = f"vdd_{group}"
+            metered.add(group)
+            # the wta's inputs are moved behind the class meters
+            if group == "wta":
+                words[2:] = [f"wta{word[2:]}" if re.fullmatch(r"ic\d", word) else word for word in words[2:]]
+            # the drivers' inhibit is held low, so the winning line shows during the hold as well
+            if group == "drivers":
+                if "inhibit" not in words[2:]:
+                    raise BenchError(f"{path}: {words[0]} has no inhibit net")
+                words[2:] = ["0" if word == "inhibit" else word for word in words[2:]]
+        kept.append(" ".join(words))
+    missing = [group for _, group in SUPPLIES if group not in metered]
+    if missing:
+        raise BenchError(f"{path}: no instance for the supply meters of {', '.join(missing)}")
+    return "\n".join(kept) + "\n"
+
+
+def held_table(folder):
+    return Path(folder) / "held" / "model_held.txt"
+
+
+def held_netlist(pins):
+    lines = [f"vdac_vr{cell} dac_vr{cell} 0 {pins[cell]:.5f}" for cell in range(CELLS)]
+    lines.append(f".param tstop={HELD_TIME * 1e6:.3f}u")
+    return "\n".join(lines) + "\n"
+
+
+def held_error_pct(folder, classes):
+    """Largest difference between the class currents of the whole circuit and of the nominal sweep run at the end of
+    their power-ups, both sensors at 300 mV, in % of each class height."""
+    whole = read_table(held_table(folder), HELD_NAMES)
+    blocks = read_table(sweep_folder(folder, None) / "model_sweep.txt", CURRENTS)
+    errors = []
+    for k, name in enumerate(CURRENTS):
+        means = []
+        for table, end in ((whole, HELD_TIME), (blocks, POWER_UP)):
+            window = (table["time"] >= end - COMPARED) & (table["time"] <= end)
+            if window.sum() < 10:
+                raise BenchError(f"too few samples in the last {COMPARED * 1e6:.0f} us of a power-up")
+            means.append(-float(np.mean(table[name][window])))
+        errors.append(100 * abs(means[0] - means[1]) / classes[k].height)
+    return max(errors)
+
+
 # the bench
 
 def sweep_folder(folder, seed):
@@ -274,6 +354,8 @@ def simulate_all(folder, header, netlist, seeds, jobs):
         title = "MELVA model sweeps" + ("" if seed is None else f", mismatch seed {seed}")
         runs.append((sweep_folder(folder, seed),
                      compose(title, header, netlist, SWEEP_DECK, seed, sequence_netlist(times, r1, r2, pins, segments))))
+    runs.append((folder / "held", compose("MELVA model whole circuit at the held point", header, netlist, HELD_DECK,
+                                          extra=held_netlist(pins[0]) + whole_circuit())))
     runs.append((folder / "noise", compose("MELVA model buffer noise", header, netlist, NOISE_DECK)))
     runs.append((folder / "dead_band", compose("MELVA model wta dead band", header, netlist, DEAD_BAND_DECK)))
     in_parallel(runs, jobs)
@@ -327,6 +409,7 @@ class Fitted:
     seeds: list
     lag_mv: float
     dead_band_pct: float
+    held_error_pct: float
 
 
 def sigma_about(values, centre=0.0):
@@ -366,7 +449,7 @@ def analyse(folder, seeds):
                     wta=sigma_about(balances) / 100 / np.sqrt(2), excitation=ratio,
                     excitation_sigma=sigma_about(np.ravel(ratios)), noise=noise_mv / 1e3)
     model = Model(classes, means.copy(), spread, band / 100 * dead_band.PEAK)
-    return Fitted(model, errors, sweeps, list(seeds), max(lags), band)
+    return Fitted(model, errors, sweeps, list(seeds), max(lags), band, held_error_pct(folder, classes))
 
 
 def report(fitted, corner, points, float_classes):
@@ -374,7 +457,8 @@ def report(fitted, corner, points, float_classes):
     seeds = fitted.seeds
     listed = (f"{seeds[0]} to {seeds[-1]}" if len(seeds) > 2 and seeds == list(range(seeds[0], seeds[-1] + 1))
               else ", ".join(map(str, seeds)))
-    print(f"* model at {corner}: nominal run, {len(seeds)} seeded runs (seeds {listed}), buffer .noise")
+    print(f"* model at {corner}: nominal sweep run and {len(seeds)} seeded runs (seeds {listed}) of the bias, buffers, "
+          f"bump array and wta, whole circuit at the held point, buffer .noise")
     for k, klass in enumerate(model.classes):
         for feature, cell in enumerate((klass.first, klass.second)):
             print(f"* cell {2 * k + feature}: offset {1e3 * cell.offset:+.2f} mV, split {1e3 * cell.split:.1f} mV, "
@@ -382,6 +466,8 @@ def report(fitted, corner, points, float_classes):
         print(f"* class {k}: height {1e9 * klass.height:.2f} nA, passed floor {1e12 * klass.passed:.1f} pA, "
               f"floor {1e12 * klass.floor:.1f} pA, fit error {fitted.errors[k]:.2f} % of peak")
     print(f"* largest ramp lag {fitted.lag_mv:.2f} mV, cancelled by averaging the up and down ramps")
+    print(f"* whole circuit against the sweep run at the held point: class currents within {fitted.held_error_pct:.2f} % "
+          f"of their heights")
     print(f"* spread: bump offset {1e3 * spread.offset:.2f} mV, buffer offset {1e3 * spread.buffer:.2f} mV, class height {100 * spread.height:.2f} %, "
           f"wta {100 * spread.wta:.2f} %, excitation {spread.excitation[0]:.4f} and {spread.excitation[1]:.4f} "
           f"with sigma {100 * spread.excitation_sigma:.2f} %, noise {1e3 * spread.noise:.3f} mV rms")
@@ -397,6 +483,7 @@ def report(fitted, corner, points, float_classes):
           f"({1e12 * model.dead_band:.0f} pA) leaves {np.sum(decided == NO_CLASS)} of {len(points)} points without a class, "
           f"agreement {agree:.2f} % against {plain:.2f} % by a plain argmax")
     print(f"dead_band_pct = {fitted.dead_band_pct:g}")
+    print(f"held_error_pct = {fitted.held_error_pct:.4f}")
     print(f"fit_err_pct = {max(fitted.errors):.4f}")
     print(f"agree_pct = {agree:.2f}")
 
@@ -405,11 +492,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the MELVA model bench: block and whole-circuit runs at one corner, "
                                                  "the fitted model, its fit error and its agreement")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeded mismatch runs, on seeds counted from 101")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
     parser.add_argument("--plane", type=int, default=0,
                         help="also agreement over an N by N grid of the whole input plane against the float classifier")
     parser.add_argument("--case", nargs=2, metavar=("FOLDER", "JSON"),
                         help="fit the runs of an earlier bench folder and write the model as a test case; no simulation")
+    parser.add_argument("--excitation", action="store_true",
+                        help="only a short run of the bias block, whose excitation ratios go into the committed typical fit")
     args = parser.parse_args(argv)
     if args.jobs < 1 or args.plane < 0:
         parser.error("--jobs takes 1 or more, --plane 0 or more")
@@ -423,8 +512,10 @@ def main(argv=None):
     except KeyError as missing:
         print(f"model: {missing} is not set; run through signoff", file=sys.stderr)
         return 2
-    seeds = seed_list(args.seeds)
     points, _, float_classes = load_points(SET2000)
+    if args.excitation:
+        return excitation_bench(folder, header, netlist, corner, points, float_classes)
+    seeds = seed_list(args.seeds)
     try:
         simulate_all(folder, header, netlist, seeds, args.jobs)
         fitted = analyse(folder, seeds)
@@ -434,6 +525,33 @@ def main(argv=None):
     report(fitted, corner, points, float_classes)
     if args.plane:
         print(f"plane_agree_pct = {plane_agreement_pct(fitted.model, args.plane):.2f}")
+    return 0
+
+
+def excitation_agreement_pct(model, ratios, points, float_classes):
+    """Agreement of a fitted model whose sensor excitation is replaced by the given ratios."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.shape != (FEATURES,) or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise ValueError(f"excitation ratios {ratios} are not {FEATURES} positive numbers")
+    moved = replace(model, spread=replace(model.spread, excitation=ratios))
+    return moved.agreement_pct(points, float_classes, AGREEMENT_SEED)
+
+
+def excitation_bench(folder, header, netlist, corner, points, float_classes, case=MODEL_CASE):
+    try:
+        model = model_from_dict(json.loads(Path(case).read_text())["model"])
+        run = folder / "excitation"
+        text = simulate(run, compose("MELVA model excitation", header, netlist, EXCITATION_DECK))
+        ratios = [printed(text, f"excitation{sensor + 1}_ratio", run) for sensor in range(FEATURES)]
+        agree = excitation_agreement_pct(model, ratios, points, float_classes)
+    except (BenchError, OSError, KeyError, TypeError, ValueError) as error:
+        print(f"model excitation: {error}", file=sys.stderr)
+        return 1
+    print(f"* excitation at {corner} from the bias block, in the typical fit of {Path(case).name} "
+          f"(excitation {model.spread.excitation[0]:.5f} and {model.spread.excitation[1]:.5f} there)")
+    print(f"excitation1_ratio = {ratios[0]:.5f}")
+    print(f"excitation2_ratio = {ratios[1]:.5f}")
+    print(f"agree_pct = {agree:.2f}")
     return 0
 
 

@@ -438,9 +438,9 @@ def states(run, vdd, path):
 
 
 def block_power(run, vdd):
-    """Supply power of each block in uW, from the model testbench's nominal run at tt, averaged over the last 50 us
-    of its power-up hold with both sensors at 300 mV."""
-    path = model_folder(run, TYPICAL) / "nominal" / "model_sweep.txt"
+    """Supply power of each block in uW, from the model testbench's whole-circuit run at tt, averaged over the last
+    50 us of its power-up with both sensors at 300 mV."""
+    path = model_bench.held_table(model_folder(run, TYPICAL))
     if not path.is_file():
         raise DatasheetError(f"{shown(path)} is missing")
     names = path.read_text().split("\n", 1)[0].split()
@@ -449,7 +449,7 @@ def block_power(run, vdd):
         raise DatasheetError(f"{shown(path)} needs the columns {', '.join(wanted)}")
     table = np.loadtxt(path, skiprows=1, ndmin=2)
     time = table[:, names.index("time")]
-    held = (time >= model_bench.POWER_UP - 50e-6) & (time <= model_bench.POWER_UP)
+    held = (time >= model_bench.HELD_TIME - 50e-6) & (time <= model_bench.HELD_TIME)
     if held.sum() < 10:
         raise DatasheetError(f"{shown(path)}: too few samples in the power-up hold")
     time = time[held]

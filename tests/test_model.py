@@ -6,7 +6,9 @@ import pytest
 from measure import dead_band
 from model.melva_model import (NO_CLASS, Cell, FitError, Klass, Model, Spread, doublet, fit_class, fit_error_pct, fit_offsets,
                          model_from_dict, model_to_dict, pick)
-from model.model_bench import AGREEMENT_SEED, FAILED, SET2000, BenchError, compose, printed, read_table
+from model import model_bench
+from model.model_bench import (AGREEMENT_SEED, FAILED, SET2000, BenchError, compose, excitation_agreement_pct, printed,
+                               read_table)
 from classifier.rbf import CASES, load_points
 
 MODEL_CASE = CASES / "model_tt.json"
@@ -129,6 +131,31 @@ def test_the_excitation_slip_is_predicted_below_the_agreement_bar():
     assert slipped <= 92 - 5
 
 
+def test_the_excitation_run_moves_only_the_excitation_of_the_fit():
+    model = model_from_dict(json.loads(MODEL_CASE.read_text())["model"])
+    points, _, float_classes = load_points(SET2000)
+    kept = model.agreement_pct(points, float_classes, AGREEMENT_SEED)
+    assert excitation_agreement_pct(model, model.spread.excitation, points, float_classes) == kept
+    assert excitation_agreement_pct(model, [1.0, 1.0], points, float_classes) >= 92
+    # either sensor's slip is caught, and the fit itself is left alone
+    for slipped in ([1.0, 44 / 50], [44 / 50, 1.0]):
+        assert excitation_agreement_pct(model, slipped, points, float_classes) <= 92 - 5
+    assert model.agreement_pct(points, float_classes, AGREEMENT_SEED) == kept
+    for wrong in ([1.0], [1.0, np.nan], [1.0, 0.0], [1.0, 1.0, 1.0]):
+        with pytest.raises(ValueError):
+            excitation_agreement_pct(model, wrong, points, float_classes)
+
+
+def test_the_excitation_run_fails_without_its_fit(tmp_path, capsys):
+    points, _, float_classes = load_points(SET2000)
+    arguments = (tmp_path, "header.spice", "cells.spice", "tt", points, float_classes)
+    assert model_bench.excitation_bench(*arguments, case=tmp_path / "absent.json") == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps({"model": {"classes": []}}))
+    assert model_bench.excitation_bench(*arguments, case=garbled) == 1
+    assert "agree_pct" not in capsys.readouterr().out
+
+
 def test_a_seeded_deck_sets_its_seed_ahead_of_the_header(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include ip/bias.spice\nr1 a 0 1k\n.end\n")
@@ -181,3 +208,55 @@ def test_a_model_without_a_sound_dead_band_fails():
     del data["dead_band"]
     with pytest.raises(KeyError):
         model_from_dict(data)
+
+
+def test_the_whole_circuit_meters_every_block_and_class():
+    netlist = model_bench.whole_circuit().splitlines()
+    instances = {line.split()[0]: line.split() for line in netlist if line.startswith("x")}
+    assert instances["xbias"][1] == "vdd_bias" and instances["xbuf2"][1] == "vdd_buffers"
+    assert instances["xready"][1] == "vdd_ready" and instances["xdrv3"][1] == "vdd_drivers"
+    assert "inhibit" in instances["xready"] and instances["xdrv3"][-2:] == ["0", "outdrv"]
+    assert instances["xwta"][3:7] == ["wta0", "wta1", "wta2", "wta3"]
+    assert instances["xarray"][-5:-1] == ["ic0", "ic1", "ic2", "ic3"]
+    assert "vmeas2 ic2 wta2 0" in netlist and "vsup_window vdd vdd_window 0" in netlist
+    assert not any("vss" in line.split() for line in netlist)
+
+
+def test_a_top_level_block_without_a_meter_fails(tmp_path):
+    text = model_bench.TOP.read_text()
+    for wrong in (text.replace(".subckt melva", ".subckt other"),
+                  text.replace("xwindow vdd", "xwindow vss"),
+                  text + "\n".join(["", ".subckt melva vdd vss", ".ends"]),
+                  text.replace("xready", "xhold"),
+                  text.replace("inhibit outdrv", "release outdrv"),
+                  text.replace(".ends melva", "")):
+        path = tmp_path / "melva.spice"
+        path.write_text(wrong)
+        with pytest.raises(BenchError):
+            model_bench.whole_circuit(path)
+
+
+def held_tables(folder, whole, blocks):
+    """A held run and a nominal sweep run whose class currents sit at the given levels at the end of their power-ups."""
+    for name, columns, end, levels in (("held/model_held.txt", model_bench.HELD_NAMES, model_bench.HELD_TIME, whole),
+                                       ("nominal/model_sweep.txt", model_bench.SWEEP_NAMES, model_bench.POWER_UP, blocks)):
+        time = np.linspace(0, end, 301)
+        table = np.zeros((len(time), len(columns)))
+        for k, current in enumerate(model_bench.CURRENTS):
+            table[:, columns.index(current)] = -np.array(levels)[k]
+        path = folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(" ".join(["time"] + columns) + "\n" +
+                        "\n".join(" ".join(f"{value:.9g}" for value in [t, *row]) for t, row in zip(time, table)) + "\n")
+
+
+def test_the_held_point_compares_whole_circuit_and_blocks_in_either_order(tmp_path):
+    classes = [TRUE] * 4
+    nano = 1e-9
+    held_tables(tmp_path, [40 * nano, 20 * nano, 30 * nano, 40.8 * nano], [40 * nano, 20 * nano, 30 * nano, 40 * nano])
+    assert model_bench.held_error_pct(tmp_path, classes) == pytest.approx(2.0)
+    held_tables(tmp_path, [40 * nano, 20 * nano, 30 * nano, 40 * nano], [40 * nano, 20.4 * nano, 30 * nano, 40 * nano])
+    assert model_bench.held_error_pct(tmp_path, classes) == pytest.approx(1.0)
+    (tmp_path / "held" / "model_held.txt").unlink()
+    with pytest.raises(BenchError):
+        model_bench.held_error_pct(tmp_path, classes)
