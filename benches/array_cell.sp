@@ -11,8 +11,8 @@ xbias vdd 0 iref s1 s2 vbp vcp vbn vcn bias
 rs1 s1 0 600k
 rs2 s2 0 600k
 
-* sensor buffers, the first ramped across the template and back, the second held on it
-vsensor1 sensor1 0 pwl(0 {vr - 0.15} 1m {vr + 0.15} 2m {vr - 0.15})
+* sensor buffers, the first ramped across the template, the second held on it
+vsensor1 sensor1 0 pwl(0 {vr - 0.15} 300m {vr + 0.15})
 rsensor1 sensor1 x1 20k
 vsensor2 sensor2 0 {vr}
 rsensor2 sensor2 x2 20k
@@ -60,24 +60,34 @@ xsink sinkd vbn vcn class_sink
 vmeasin sinkload sinkd 0
 xsinkload sinkload vdd vcp next_stage
 
-* a slow ramp rather than a dc sweep, which falls back to gmin stepping at every point in hspice compatibility mode
-* the correlator gates lag the ramp by about 3 us, so the crossings of both directions are averaged
+* a transient ramp rather than a dc sweep, which ngspice solves afresh at every point under hspice compatibility
+* and then takes gmin stepping at almost every point
+* a corner every 5 mV and 5 ms makes every sample a solved point that follows the last, and at 1 V/s the
+* correlator gates lag by a few uV, so one direction is enough
 .control
 set num_threads=1
-tran 2u 2m
+let steps = 60
+let corners = vector(2 * (steps + 1))
+let n = 0
+while n <= steps
+  let corners[2 * n] = n * 5m
+  let corners[2 * n + 1] = @vdacr[dc] - 0.15 + n * 5m
+  let n = n + 1
+end
+alter @vsensor1[pwl] = corners
+save v(x1) i(vmeasout) i(vmeasin)
+tran 5m 300m 0 5m
 let peak = vecmax(i(vmeasout))
 let level = 0.6065 * peak
-meas tran rising max_at i(vmeasout) to=1m
-meas tran falling max_at i(vmeasout) from=1m
-meas tran left_up find v(x1) when i(vmeasout)=$&level rise=last to=$&rising
-meas tran right_up find v(x1) when i(vmeasout)=$&level fall=1 from=$&rising
-meas tran right_down find v(x1) when i(vmeasout)=$&level rise=last from=1m to=$&falling
-meas tran left_down find v(x1) when i(vmeasout)=$&level fall=1 from=$&falling
-meas tran input find i(vmeasin) at=$&rising
+meas tran summit max_at i(vmeasout)
+meas tran left find v(x1) when i(vmeasout)=$&level rise=last to=$&summit
+meas tran right find v(x1) when i(vmeasout)=$&level fall=1 from=$&summit
+meas tran input find i(vmeasin) at=$&summit
 let peak_na = peak * 1e9
-let offset_mv = ((left_up + right_up + left_down + right_down) / 4 - @vdacr[dc]) * 1000
-let width_mv = (right_up - left_up + right_down - left_down) / 4 * 1000
+let offset_mv = ((left + right) / 2 - @vdacr[dc]) * 1000
+let width_mv = (right - left) / 2 * 1000
 let class_gain = peak / input
 print peak_na offset_mv width_mv class_gain
+rusage time
 .endc
 .end

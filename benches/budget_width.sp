@@ -11,7 +11,8 @@ rs1 s1 0 600k
 rs2 s2 0 600k
 
 * sensor and template DAC outputs
-vsensor sensor 0 0.3
+vcenter center 0 0.3
+vsweep sensor center pwl(0 -0.15 300m 0.15)
 rsensor sensor vin 20k
 csensor vin 0 1p
 vdacr dacr 0 0.3
@@ -43,30 +44,44 @@ xnext load vdd vcp next_stage
 set num_threads=1
 
 * natural width at 300 mV, then the widest template at its own mean
-* each sweep runs 150 mV either side in 10 mV steps with a sample on the mean
-dc vsensor 0.15 0.45 10m
+* each ramp runs 150 mV either side with a corner every 10 mV and 10 ms, one on the mean, and linearize keeps the
+* corners; a dc sweep under hspice compatibility is solved afresh at every point and falls back on gmin stepping
+let steps = 30
+let corners = vector(2 * (steps + 1))
+let n = 0
+while n <= steps
+  let corners[2 * n] = n * 10m
+  let corners[2 * n + 1] = -0.15 + n * 10m
+  let n = n + 1
+end
+alter @vsweep[pwl] = corners
+save v(sensor) i(vmeasout)
+
+tran 10m 300m 0 10m
+linearize
 let out = i(vmeasout)
 let level = 0.6065 * vecmax(out)
-meas dc left when i(vmeasout)=$&level rise=1
-meas dc right when i(vmeasout)=$&level fall=1
+meas tran left find v(sensor) when i(vmeasout)=$&level rise=1
+meas tran right find v(sensor) when i(vmeasout)=$&level fall=1
 let natural_mv = (right - left) / 2 * 1000
 let natural_mean_mv = (right + left) / 2 * 1000
 print natural_mv natural_mean_mv
-destroy $curplot
+destroy all
 
 let vr_wide = @vwidemean[dc]
 let vw_wide = @vwidewell[dc]
 alter vdacr dc = $&vr_wide
 alter vdacw dc = $&vw_wide
-let lo = vr_wide - 0.15
-let hi = vr_wide + 0.15
-dc vsensor $&lo $&hi 10m
+alter vcenter dc = $&vr_wide
+tran 10m 300m 0 10m
+linearize
 let out = i(vmeasout)
 let level = 0.6065 * vecmax(out)
-meas dc left when i(vmeasout)=$&level rise=1
-meas dc right when i(vmeasout)=$&level fall=1
+meas tran left find v(sensor) when i(vmeasout)=$&level rise=1
+meas tran right find v(sensor) when i(vmeasout)=$&level fall=1
 let wide_mv = (right - left) / 2 * 1000
 let wide_mean_mv = (right + left) / 2 * 1000
 print wide_mv wide_mean_mv
+rusage time
 .endc
 .end

@@ -12,7 +12,7 @@ rs1 s1 0 600k
 rs2 s2 0 600k
 
 * sensor buffer and template DAC outputs
-vsensor sensor 0 {vr}
+vsensor sensor 0 pwl(0 -0.01 610m 0.6)
 rsensor sensor vin 20k
 csensor vin 0 1p
 vdacr dacr 0 {vr}
@@ -34,7 +34,6 @@ vmeasin iin sinkd 0
 vmeasout load iout 0
 xnext load vdd vcp next_stage
 
-* the sweep runs past the 150 to 450 mV sensor range, so both crossings of a wide bump at either end are found
-.dc vsensor 0 0.6 5m
+* the ramp runs past the 150 to 450 mV sensor range, so both crossings of a wide bump at either end are found
 
 .include benches/bump_measure.spice

@@ -23,24 +23,40 @@ vmeasin iin sinkin 0
 xdut vdd 0 vin vr vw vfw iin iout vcp bump
 
 * class node held by the sweep in place of the wta input diode
-vclass class 0 1
+vclass class 0 pwl(0 0 1.2 1.2)
 vmeasout class iout 0
 
 .control
 set num_threads=1
-dc vclass 0 1.2 5m
+
+* a transient ramp of the class node rather than a dc sweep, which ngspice solves afresh at every point under
+* hspice compatibility and then takes gmin stepping at ff_hot; a corner every 5 mV and 5 ms, kept by linearize,
+* gives the samples of the former 5 mV sweep
+let steps = 240
+let corners = vector(2 * (steps + 1))
+let n = 0
+while n <= steps
+  let corners[2 * n] = n * 5m
+  let corners[2 * n + 1] = n * 5m
+  let n = n + 1
+end
+alter @vclass[pwl] = corners
+save v(class) i(vmeasout) i(vmeasin)
+tran 5m 1.2 0 5m
+linearize
 let iout = i(vmeasout)
 
 * the edge is taken against the straight line through the currents at 0.5 and 1.0 V, so the
 * output conductance (about 0.1 % per 20 mV) is not counted as a loss of saturation
-meas dc i_low find i(vmeasout) at=0.5
-meas dc i_high find i(vmeasout) at=1.0
+meas tran i_low find i(vmeasout) when v(class)=0.5
+meas tran i_high find i(vmeasout) when v(class)=1.0
 let line = i_low + (v(class) - 0.5) * (i_high - i_low) / 0.5
 let ratio = iout / line
-meas dc edge_v when ratio=0.99 rise=last
-meas dc i_in find i(vmeasin) at=1.0
+meas tran edge_v find v(class) when ratio=0.99 rise=last
+meas tran i_in find i(vmeasin) when v(class)=1.0
 let class_na = i_high * 1e9
 let peak_gain = i_high / i_in
 print edge_v class_na peak_gain
+rusage time
 .endc
 .end

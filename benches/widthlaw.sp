@@ -12,7 +12,8 @@ rs1 s1 0 600k
 rs2 s2 0 600k
 
 * sensor buffer and template DAC outputs
-vsensor sensor 0 {vr}
+vcenter center 0 {vr}
+vsweep sensor center pwl(0 -0.2 400m 0.2)
 rsensor sensor vin 20k
 csensor vin 0 1p
 vdacr dacr 0 {vr}
@@ -46,19 +47,32 @@ let dvws = (vtop - vfw_v) * vector(columns) / (columns - 1)
 let gains = vector(rows * columns)
 let widths = vector(rows * columns)
 
-* one vin sweep for every grid point, 200 mV either side of the mean
-* the step is 10 mV because these sweeps need gmin stepping at almost every point under the signoff settings
+* one vin ramp for every grid point, 200 mV either side of the mean
+* a transient rather than a dc sweep, because under hspice compatibility ngspice solves every dc point afresh from
+* its initial junction voltages, and the bump's weak-inversion nodes then need gmin stepping at almost every point
+* the ramp has a corner every 10 mV and 10 ms, and linearize keeps the corners alone, so the samples are those of
+* the former 10 mV sweep; the ramp's displacement current of about 1 pA moves a crossing by about 2 uV
 * a sample falls on the mean, and the 60.65 % level sits at the inflection, so the width is held to about 0.3 mV
 * the crossings are sought on either side of the peak, so a missed crossing or a peak at the sweep's edge
 * fails its measure, which voids the run rather than leaving a width from a stale or zero crossing
+let steps = 40
+let corners = vector(2 * (steps + 1))
+let n = 0
+while n <= steps
+  let corners[2 * n] = n * 10m
+  let corners[2 * n + 1] = -0.2 + n * 10m
+  let n = n + 1
+end
+alter @vsweep[pwl] = corners
+save v(sensor) i(vmeasout) i(vmeasin)
+
 let j = 0
 while j < rows
   let vrj = vrs[j]
   set row = "$&j"
   echo vr_{$row} = $&vrj
   alter vdacr dc = $&vrj
-  let lo = vrj - 0.2
-  let hi = vrj + 0.2
+  alter vcenter dc = $&vrj
   let k = 0
   while k < columns
     let dvwk = dvws[k]
@@ -68,21 +82,22 @@ while j < rows
     end
     let vwk = vfw_v + dvwk
     alter vdacw dc = $&vwk
-    dc vsensor $&lo $&hi 10m
+    tran 10m 400m 0 10m
+    linearize
     let peak = vecmax(i(vmeasout))
     let level = 0.6065 * peak
-    meas dc summit max_at i(vmeasout)
-    meas dc left when i(vmeasout)=$&level rise=last to=$&summit
-    meas dc right when i(vmeasout)=$&level fall=1 from=$&summit
+    meas tran summit max_at i(vmeasout)
+    meas tran left find v(sensor) when i(vmeasout)=$&level rise=last to=$&summit
+    meas tran right find v(sensor) when i(vmeasout)=$&level fall=1 from=$&summit
     let middle = (left + right) / 2
-    meas dc input find i(vmeasin) at=$&middle
+    meas tran input find i(vmeasin) when v(sensor)=$&middle
     let sig = (right - left) / 2 * 1000
     let gain = peak / input
     echo sig_{$row}_{$column} = $&sig
     echo gain_{$row}_{$column} = $&gain
     let widths[j * columns + k] = sig
     let gains[j * columns + k] = gain
-    destroy $curplot
+    destroy all
     let k = k + 1
   end
   let j = j + 1
@@ -112,5 +127,6 @@ while n < rows * columns
   let n = n + 1
 end
 print vfw_v sigma_nat_mv sigma_max_mv gain_spread_pct gain_min gain_max
+rusage time
 .endc
 .end

@@ -324,20 +324,26 @@ def onehot(means, sigmas):
 
 
 def offset(means, sigmas):
-    """The cell with the widest template, ramped up and down on its own sensor through 20 kOhm after power-up; the other sensor sits at that class's other mean."""
+    """The cell with the widest template, ramped up over 128 ms and back on its own sensor through 20 kOhm; the other sensor sits at that class's other mean."""
     klass, feature = np.unravel_index(int(np.argmax(sigmas)), sigmas.shape)
     other = 1 - feature
     swept, held_node = f"s{feature + 1}", f"s{other + 1}"
     mean, sigma = means[klass, feature], sigmas[klass, feature]
-    low, high = mean - 2 * sigma, mean + 2 * sigma
+    # a corner every 2 ms makes each sample a solved point that follows the last, and the ramp's 2 V/s keeps
+    # the lag of the peak under 20 uV, so the ramp stands in for a dc sweep
+    segments, corner = 64, 2e-3
+    rising = np.linspace(mean - 2 * sigma, mean + 2 * sigma, segments + 1)
+    ramp = np.concatenate([rising, rising[-2::-1]])
+    pairs = [f"{k * corner * 1e3:g}m {v:.5f}" for k, v in enumerate(ramp)]
+    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
     deck = [f"* {GENERATED}",
             f"* cell {2 * klass + feature}: class {klass}, sensor {feature + 1}, sigma {sigma * 1e3:.1f} mV",
-            f"vsweep sweep 0 pwl(0 {low:.4f} 200u {low:.4f} 500u {high:.4f} 800u {low:.4f})",
+            f"vsweep sweep 0 pwl({lines[0]}"] + [f"+ {line}" for line in lines[1:-1]] + [f"+ {lines[-1]})",
             f"rsweep sweep {swept} 20k",
             f"rsensor {held_node} 0 {resistance(means[klass, other]):.0f}",
             f"csensor1 s1 0 2p",
             f"csensor2 s2 0 2p",
-            f"bprobe probe 0 v=v(xdut.ic{klass})",
+            f"bprobe probe 0 v=v(ic{klass})",
             f"bsensor sensor 0 v=v({swept})",
             f"bmean mean 0 v=v(vr{2 * klass + feature})"]
     (BENCHES / "offset_seq.spice").write_text("\n".join(deck) + "\n")

@@ -9,18 +9,17 @@ ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "bump_measure.spice"
 
 
-def run(tmp_path, mean, sigma, peak, drawn, stop=0.6, tail="0"):
+def run(tmp_path, mean, sigma, peak, drawn, tail="0"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "known.sp"
     deck.write_text(f"""known gaussian through the bump measurement
-vsweep sweep 0 0
+vsensor sensor 0 0
 vmeasin input 0 0
 iin 0 input {drawn}
-bbump 0 out i={peak}*exp(-(v(sweep)-{mean})*(v(sweep)-{mean})/(2*{sigma}*{sigma}))+{tail}
+bbump 0 out i={peak}*exp(-(v(sensor)-{mean})*(v(sensor)-{mean})/(2*{sigma}*{sigma}))+{tail}
 vmeasout out iout 0
 riout iout 0 1
-.dc vsweep 0 {stop} 5m
 .include {MEASURE}
 .end
 """)
@@ -39,12 +38,12 @@ def test_known_gaussian(tmp_path, mean, sigma, peak, drawn):
 
 
 def test_bump_cut_off_by_the_sweep_fails(tmp_path):
-    found, log = run(tmp_path, 0.50, 0.060, 20e-9, 20e-9, stop=0.52)
+    found, log = run(tmp_path, 0.58, 0.060, 20e-9, 20e-9)
     assert "width_mv" not in found
     assert "failed" in log
 
 
 def test_peak_at_the_sweep_edge_fails(tmp_path):
-    found, log = run(tmp_path, 0.30, 0.050, 30e-9, 30e-9, tail="40n*exp((v(sweep)-0.6)/0.02)")
+    found, log = run(tmp_path, 0.30, 0.050, 30e-9, 30e-9, tail="40n*exp((v(sensor)-0.6)/0.02)")
     assert "width_mv" not in found
     assert "failed" in log
