@@ -158,3 +158,14 @@ def test_the_faults_deck_reads_its_clamps_in_the_open_windows():
     middle3 = (windows[3]["start"] + windows[3]["end"]) / 2
     assert at(r1, middle1) == sequences.OPEN and at(r2, middle1) < sequences.OPEN
     assert at(r2, middle3) == sequences.OPEN and at(r1, middle3) < sequences.OPEN
+
+
+def test_the_offset_ramp_turns_and_ends_where_its_deck_measures():
+    text = (sequences.BENCHES / "offset_seq.spice").read_text()
+    pwl = text.split("vsweep sweep 0 pwl(")[1].split(")")[0].replace("+", " ").split()
+    times = [float(t[:-1]) * 1e-3 for t in pwl[::2]]
+    values = [float(v) for v in pwl[1::2]]
+    turn = times[int(np.argmax(values))]
+    deck = (sequences.BENCHES / "offset.sp").read_text()
+    assert f"tran 1m {times[-1] * 1e3:g}m" in deck
+    assert f"from=0 to={turn * 1e3:g}m" in deck and f"from={turn * 1e3:g}m to={times[-1] * 1e3:g}m" in deck
