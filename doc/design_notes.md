@@ -60,7 +60,7 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 ## Testbenches
 
-**DC sweeps need gmin stepping at almost every point.** Under the simulator settings that signoff uses, a DC sweep of the bump needs dynamic gmin stepping at most points, about 0.1 s a point with the bias block attached. ``widthlaw`` took 7 minutes at tt with 4 mV steps, and a 30-sample ``offset`` DC sweep would have taken about 25 minutes at tt. ``widthlaw`` now steps 10 mV with a sample on each mean, and ``offset`` ramps the sensor node up and down in a transient and averages the two peak positions, which cancels the ramp lag (about 7 mV each way at tt). It runs 30 samples at tt in under 2 minutes.
+**DC sweeps solved afresh at every point.** A DC sweep of the bump needed dynamic gmin stepping at almost every point, and ``widthlaw`` took 4.5 to 6.3 CPU-minutes a corner. No node is held by leakage alone (the highest node impedance at the peak is 6.5 MOhm, on vcp). Under the HSPICE compatibility mode that the kit needs and signoff sets, ngspice starts each point of a ``.dc`` sweep from the initial junction voltages rather than from the previous point, and from there Newton seldom converges for the bump's weak-inversion diode loads, or at ff_hot for the bias at all. The same 121-point bump sweep took 45,171 iterations in that mode and 388 without it, with identical figures. Every sweep of the bump, the array and the class node is now a slow transient ramp with a PWL corner at each sample, so each sample is solved from the one before. At 1 to 2 V/s the lag is under 20 uV, and the figures match the old sweeps within a few microvolts. ``widthlaw`` now takes about 17 s a corner, ``corr_edge`` at ff_hot 3 s rather than 55 s, and an ``offset`` sample 14.5 s rather than 58 s (schematic and extracted array, ``signoff sim`` at each corner).
 
 **Power-up takes about 110 us.** The bias needs 30 to 40 us to start, and the first winner appears about 110 us after the supply ramp, with all four lines briefly high at power-up. The system testbenches hold their first point 200 us before any measurement, and ``classify`` steps the sensors at 200 us.
 
@@ -78,7 +78,7 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **Third-metal spines below minimum area.** Spines that served a single track broke rule m3.6 (16 KLayout and 48 Magic markers). Every spine now runs 0.3 um past its last track.
 
-**DC sweeps of the extracted array fell back to gmin stepping.** Under signoff's simulator settings every point of a DC sweep of the extracted array needed gmin stepping, about 4 minutes a corner. The array's own testbench ramps the sensor slowly up and back down instead, and averages the two directions, because the correlator gates lag the ramp by about 3 us (2.9 mV each way).
+**DC sweeps of the extracted array fell back to gmin stepping.** Under signoff's simulator settings every point of a DC sweep of the extracted array needed gmin stepping, about 4 minutes a corner. The array's own testbench ramps the sensor slowly up and back down instead, and averages the two directions, because the correlator gates lag the ramp by about 3 us (2.9 mV each way). The cause was the same as for the bump's sweeps (Testbenches). The testbench now takes one slow up ramp with a corner every 5 mV, whose lag is a few microvolts, and costs about 9 s a corner.
 
 ## Error budget
 
@@ -101,3 +101,15 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 **The model testbench lost its sweep deck.** After the window and the hold were metered in `benches/model_sweep.sp`, the whole `signoff run` gave no model figure at any corner: ngspice stopped on an unknown subcircuit `window`, because the model testbench's cell list in `signoff/melva.toml` still named only the class chain, so `model_agreement`, `model_fit` and the `excitation2_short` fault failed. The cell list now names every block of `.subckt melva`, and `signoff sim signoff/melva.toml model` gives 97.35 to 97.45 % at the three corners.
 
 **The 200-seed record ran past signoff's run limit.** `make model CORNER=tt MODEL_OPTIONS="--seeds 200 --jobs 8 --plane 301"` stopped after 30 minutes, signoff's default limit for one run, with the 200 seeded sweeps done and the WTA balance runs unfinished, so it printed no figure. The `model` testbench now allows 60 minutes a run, which a corner of the sign-off run (about 10 minutes) leaves well alone.
+
+## Run cost
+
+**The one-hot testbench ran its transient twice.** Each mismatch sample of ``onehot`` simulated its whole sequence twice (two transient solutions in one log, 162 s of analysis where the printed figures came from the first 82 s). The deck held a dot ``.meas`` beside a control section that runs the transient, and in batch mode ngspice then runs the dot analysis again at the end. The measurement now sits in the control section and reads its time through ``.csparam``, and no testbench keeps a dot ``.meas`` beside a control section.
+
+**Windows three times their rows.** The system testbenches held each point for 100 to 150 us against a 50 us settling bar. Each settling window is now 60 us, 1.2 times its bar, so a line that settles late still fails its row. The settling testbench runs its twelve steps between class means as one closed walk, so each starts where the last ended and needs no preset. Supply steps are watched for 50 us, since a held line drops about 15 us after a 1.8 to 1.38 V step, and the power-up cases end 370 us after the supply's last pass through 1.62 V. ``agree40`` still gives 95 % and ``step`` 31.0 us at ss_cold, and the rows of ``faults``, ``fault_clear``, ``powerup`` and ``supply_step`` are met at ss_cold (``signoff sim``, extracted array, other blocks schematic, before the hold was redesigned). The simulated time fell from 6.2 to 2.6 ms for ``agree40``, 4.4 to 2.1 ms for ``step`` and 1.7 to 0.8 ms for each ``onehot`` sample.
+
+**The window testbench crossed one edge at a time under a 200 ns step cap.** A run took 51 s at tt, so 30 mismatch samples would have cost about 25 CPU-minutes. The two sensors now cross opposite edges at the same time, each comparator is read on its own fault node, and the step cap is 1 us. A run takes 11 s and gives the same edges within 0.1 mV.
+
+**Line edges set the model sweep's time step.** A 630 us stretch of the model's whole-circuit sweep took 38.5 s of CPU, 40 s without the window and the hold, and 12 s without the line drivers as well, because the drivers' 5 pF edges force short steps while they only load the rails. The model's sweeps and seeded runs now hold the bias, the buffers, the array and the WTA, and one whole-circuit run at the held point checks them: its class currents lie within 0.06 % of their heights of the block run at every corner (``model``, extracted array).
+
+**An open WTA output rang from step to step.** Without the drivers the WTA outputs carried only 5 fF, and during the flat power-up the class meters swung by 0.4 to 1.1 nA from one time point to the next at ff_hot. The ramps used for the fit stayed clean, but the WTA balance takes the largest class current over the whole run. One lvt diode of the driver's input size on each output cut the swing about tenfold.
