@@ -131,11 +131,12 @@ The budget does not close against that margin. The lead error between two classe
 
 The `model` testbench (`model/model_bench.py`, a command testbench of `signoff/melva.toml`) simulates at each corner, through signoff's kit header and netlist, with the bump array extracted and the other blocks from their schematics:
 
-- A whole-circuit run with every class current metered (`benches/model_sweep.sp`). The sensor resistances ramp x1 up and down across 150 to 450 mV while every second bump's mean pin sits on the held x2 of 300 mV, so each second bump is on its peak, then x2 in the same way, then x2 again with every first bump 1.2 trained sigmas off its peak, so the second bumps run on part of their input current. The up and down ramps are averaged, which cancels the ramp lag of up to 6.5 mV.
-- Four seeded runs of the same deck with the kit's mismatch switch on (seeds 101 to 104), two ramps each, which give the peak offsets, the class heights and both excitation ratios of the whole circuit.
-- WTA balance runs of two class pairs, nominal and under the same seeds (`benches/model_wta.sp`), and the buffer's `.noise`.
+- A run of the class chain, that is the bias, both buffers, the array and the WTA with each output loaded by a driver's input diode, with every class current metered (`benches/model_sweep.sp`). The sensor resistances ramp x1 up and down across 150 to 450 mV while every second bump's mean pin sits on the held x2 of 300 mV, so each second bump is on its peak, then x2 in the same way, then x2 again with every first bump 1.2 trained sigmas off its peak, so the second bumps run on part of their input current. The up and down ramps are averaged, which cancels the ramp lag of up to 6.5 mV. The line drivers, the window and the hold are left out, because the drivers' 5 pF edges set the time step while they only load the rails.
+- Four seeded runs of the same deck with the kit's mismatch switch on (seeds 101 to 104), two ramps each, which give the peak offsets, the class heights and both excitation ratios.
+- One whole-circuit run at the held point (`benches/model_held.sp`, written from `.subckt melva` with a meter on every block's supply), which checks the class chain's currents against the whole circuit (`held_error_pct`) and gives the datasheet's power by block.
+- WTA balance runs of two class pairs, nominal and under the same seeds (`benches/model_wta.sp`), the `dead_band` deck, and the buffer's `.noise`.
 
-The class parameters are fitted with scipy's `curve_fit` to the nominal sweeps, and each seeded run's heights and offsets with the shapes held. The offsets are split into the part that the four bumps of a sensor share, which is its buffer's offset, and each bump's own part. `agree_pct` draws one chip for every point of the 2,000-point set from those spreads, with noise from `.noise`, by a seeded numpy generator, and compares the decision with the float classifier. The decision is the argmax, or no class when the lead over the runner-up falls below the dead band that the testbench's own `dead_band` run measures at that corner, which counts as a miss. `fit_err_pct` is the largest difference between the model and the transistors over the three nominal sweeps, in % of the class height. One corner takes about 6 minutes of CPU, three ngspice runs at a time.
+The class parameters are fitted with scipy's `curve_fit` to the nominal sweeps, and each seeded run's heights and offsets with the shapes held. The offsets are split into the part that the four bumps of a sensor share, which is its buffer's offset, and each bump's own part. `agree_pct` draws one chip for every point of the 2,000-point set from those spreads, with noise from `.noise`, by a seeded numpy generator, and compares the decision with the float classifier. The decision is the argmax, or no class when the lead over the runner-up falls below the dead band that the testbench's own `dead_band` run measures at that corner, which counts as a miss. `fit_err_pct` is the largest difference between the model and the transistors over the three nominal sweeps, in % of the class height. The runs go one at a time, because signoff already runs the corners side by side.
 
 The figures below are the `model` testbench's in the same run.
 
@@ -163,11 +164,11 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `correlator_single_unit` | The correlator built from one unit a device instead of two, which halves the bump's peak gain | `bump_gain_low` in `signoff/melva.toml` |
-| `excitation2_short` | Sensor 2's excitation built from 44 of its 50 unit cells, so x2 reads 12 % low | `model_agreement` in `signoff/melva.toml` |
+| `correlator_single_unit` | The correlator built from one unit a device instead of two, which halves the bump's peak gain | `corr_peak_gain` in `signoff/melva.toml`, a short check of the peak gain at the natural width |
+| `excitation2_short` | Sensor 2's excitation built from 44 of its 50 unit cells, so x2 reads 12 % low | `model_excitation` in `signoff/melva.toml`: the model's agreement with the excitation ratios of a short run of the bias block and the committed typical fit |
 | `doublet_source_swap` | The vin devices of the fixed well drawn on pair a's source, as if copied from the vw line | LVS in `signoff/bump_array.toml` |
 
-The excitation slip was chosen with the model. The model fitted at tt predicts 85.4 % agreement for it, and a pytest checks that prediction against the 92 % row. MELVA has no digital logic. Its outputs are the comparators' inverters, so the specification's logic checks and its logic fault have nothing to judge.
+The excitation slip was chosen with the model. The model fitted at tt predicts 85.3 % agreement for it, and a pytest checks that prediction against the 92 % row. MELVA has no digital logic. Its outputs are the comparators' inverters, so the specification's logic checks and its logic fault have nothing to judge.
 
 ### Crossings
 
