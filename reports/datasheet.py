@@ -515,7 +515,7 @@ def generated(rows, run, kinds, printed, powers, power_row, slowest, mapped):
     corner, agreement = mapped
     lines = [f"From {describe(run)}. Every figure below comes from that run.", ""]
     lines += characteristics(rows, run, kinds, printed)
-    lines += ["", f"Power by block at tt, in the nominal run of the model testbench with both sensors held at 300 mV "
+    lines += ["", f"Power by block at tt, in the model testbench's whole-circuit run with both sensors held at 300 mV "
                   f"(the bias block includes the 0.5 uA reference and both sensor excitations). The `power` testbench "
                   f"reads {number(power_row)} uW at tt, the largest over the four class means.", "",
               "| Block | Power (uW) |", "|---|---|"]

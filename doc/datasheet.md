@@ -44,7 +44,7 @@ While its sensor is open, each buffer holds its output near 0.7 to 0.9 V through
 | A sensor back in range, until the class timer ends | all low | low |
 | A tie inside the dead band | all low | low |
 
-The model in `model/melva_model.py` describes a class current as I = H g1 g2 + P g2 + F, where g1 and g2 are the doublet shapes of the two bumps (each 1 at its peak), H is the class height, P the first bump's floor passed on by the second, and F the floor on the class node (leakage and what the doublet leaves of the far tails). Its parameters are fitted per class and corner to whole-circuit transistor sweeps, its mismatch to seeded runs of the same circuit, and its noise to a `.noise` run of the buffer.
+The model in `model/melva_model.py` describes a class current as I = H g1 g2 + P g2 + F, where g1 and g2 are the doublet shapes of the two bumps (each 1 at its peak), H is the class height, P the first bump's floor passed on by the second, and F the floor on the class node (leakage and what the doublet leaves of the far tails). Its parameters are fitted per class and corner to transistor sweeps of the class chain (bias, buffers, array and winner-take-all), its mismatch to seeded runs of the same blocks, and its noise to a `.noise` run of the buffer. One whole-circuit run at the held point checks the chain's class currents against the whole circuit.
 
 ## Pins
 
