@@ -27,10 +27,15 @@ def run_folders(top):
     markers = list(Path(top).rglob("run.log.cmd")) + list(Path(top).rglob("command.log"))
     for folder in sorted({marker.parent for marker in markers}):
         parts = folder.relative_to(top).parts
-        if "spec" not in parts or len(parts) < parts.index("spec") + 3:
-            raise RunCostError(f"{folder}: not a testbench run folder")
-        at = parts.index("spec")
-        found.append((" ".join(parts[:at] + (parts[at + 1],)), folder))
+        # a planted fault's own signoff run logs beside its folder, and its testbench runs lie below
+        if len(parts) < 3 or parts[-3] != "spec":
+            continue
+        bench, before = parts[-2], parts[:-3]
+        if before[:1] == ("faults",) and len(before) >= 2:
+            bench = f"{bench}, fault {before[1]}"
+        elif before:
+            bench = f"{bench}, {' '.join(before)}"
+        found.append((bench, folder))
     if not found:
         raise RunCostError(f"{top}: no run folders")
     return found

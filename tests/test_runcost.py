@@ -56,3 +56,13 @@ def test_markdown_gives_minutes_and_the_total(tmp_path):
     text = runcost.markdown([("step", 2, 300.0, 240.0), ("bias", 1, 6.0, 6.0)])
     assert "| `step` | 2 | 5.0 | 4.0 |" in text
     assert text.splitlines()[-1] == "| all | 3 | 5.1 | 4.0 |"
+
+
+def test_a_fault_run_is_named_for_its_fault(tmp_path):
+    run(tmp_path, "corr_edge", "tt", 3)
+    fault = tmp_path / "faults" / "single_unit"
+    fault.mkdir(parents=True)
+    (fault / "run.log.cmd").write_text("signoff run ...\n")
+    (fault / "run.log").write_text("FAIL spec\n")
+    run(fault / "run", "corr_edge", "tt", 2)
+    assert runcost.table(tmp_path) == [("corr_edge", 1, 3.0, 3.0), ("corr_edge, fault single_unit", 1, 2.0, 2.0)]
