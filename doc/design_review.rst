@@ -364,6 +364,61 @@ The plan that released the class lines by a class timer instead of a winner dete
      - None needed. vlo and vhi drive gates only and come from the template source like the other template pins, so no current flows from MELVA's supply into them.
      - ``power_tt``
 
+Review of the circuit with defined outputs and of the run-cost plan
+-------------------------------------------------------------------
+
+The circuit with the window, the hold and the fault line was run on a fresh clone, its run folders were timed, and it was probed through supply events and reseeded data sets outside its testbenches. A fresh reviewer then read the requirements, the run-cost and supply-event plan and the landed circuit, and ran small single-threaded decks of its own. Each of its cases was checked against the netlists and run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R7-1
+     - ``.ci/run`` took 58 to 93 minutes on 8 cores (400 CPU-minutes), two to three times the 30 minutes of the MELVA specification, Sign-off. reltol cannot be loosened, because at 1e-3 the settling testbench's close call 12 took 94 us instead of 13 us at tt.
+     - high
+     - Every window is sized to its row (60 us settling windows, 1.2 times the 50 us bar, and 370 us after the supply's last pass through 1.62 V for power-up), the settling steps between class means run as one closed walk, the one-hot testbench no longer runs its transient twice, the DC sweeps became slow ramps that carry each point from the last, the offset runs on the blocks that set and load it, and the model runs as in R7-5. Every row, limit and sample count is kept.
+     - a timed ``.ci/run`` on a fresh clone, the README's run-cost table (``python3 -m reports.runcost``)
+   * - R7-2
+     - A short supply dip well below the falling trip left two class lines following the supply together for 16 to 34 us at tt and ss_cold, and a fault pulse followed the return. The falling comparator worked on 9 to 17 pA at ss_cold.
+     - high
+     - @R7-2-FIX@
+     - ``supply_dip`` at every corner, @R7-2-COVER@
+   * - R7-3
+     - A 5 pF line cannot follow a collapsed supply down, because it drains through its pull-up's junction. At 0.5 V at ss_cold the inhibit pull-down takes 237 us to bring it below half the supply.
+     - medium
+     - Lines are defined for supplies of 0.7 V and above, and the datasheet says so. The chain from the detector to inhibit is timed at 0.7 V.
+     - ``supply_dip``, judged while the supply is at 0.7 V or more
+   * - R7-4
+     - The hold's 307 nA at ff_hot came from the fault line's pull-up (pfet_01v8 w=8 l=0.15, 198 nA at 1.98 V and 70 C while the line is low), and the class-line pull-ups of the same size leaked about 0.2 uA on each low line. The design note had put it on the comparator.
+     - medium
+     - @R7-4-FIX@
+     - ``hold_current`` at every corner with the fault line low and high, ``power_corners``
+   * - R7-5
+     - The run-cost plan counted wall times inflated by shared cores, and the model testbench with its fault rerun took about 128 CPU-minutes, one 11-minute run a corner.
+     - high
+     - CPU is counted from the simulators' own logs (``rusage time`` in every deck). The model's sweeps and seeded runs hold only the bias, buffers, array and WTA, run one at a time, and are checked against one whole-circuit run at the held point. The excitation slip is caught by ``model_excitation``, the model's agreement with the excitation ratios of a 0.5 s run of the bias block and the committed typical fit.
+     - ``model``, ``model_excitation``, the ``excitation2_short`` fault, the run-cost table
+   * - R7-6
+     - The window edges were never run with mismatch. R6-4 left their sigma at 2.4 to 2.6 mV by hand, because a 30-sample run cost about 30 CPU-minutes.
+     - medium
+     - The window testbench crosses opposite edges on the two sensors at once and reads each comparator on its own node, which cut a run from 51 s to 11 s at tt. Four gating rows hold every sample's edges between the sensor range ends (150, 450 mV) and the fault row's test points (110, 550 mV).
+     - ``window_low_trip``, ``window_low_clear``, ``window_high_trip``, ``window_high_clear`` (30 samples at tt)
+   * - R7-7
+     - The window, the hold, the buffer clamp and the inhibit were never run at the crossings.
+     - medium
+     - ``make crossings`` runs the ``window``, ``ready`` and ``faults`` testbenches (the clamp level and the inhibit through sensor breaks) at the five crossings with the other blocks.
+     - ``make crossings``, recorded in the crossings document
+   * - R7-8
+     - ``model/`` held 14 files, of which three were the model.
+     - low
+     - The float classifier (``classifier/``), the testbench stimulus (``stimulus/``), the post-processing (``measure/``), the reports (``reports/``) and the user commands (``commands/``) have their own folders, and every script runs as a module from the project root.
+     - the README's layout of the repository, pytest, every make target
+
 Status as landed
 ----------------
 
