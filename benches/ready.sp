@@ -118,5 +118,6 @@ print i_ready_na ok_step_min_v fault_step_max_v inhibit_step_max_v
 print ok_cut_max_v released_cut_max_v t_hold_cut_us inhibit_cut_drop_v
 print fault_at_release_us inhibit_b_drop_v
 print trip_rise_slow_v t_hold_slow_us t_class_slow_us trip_fall_v
+rusage time
 .endc
 .end

@@ -386,18 +386,18 @@ The circuit with the window, the hold and the fault line was run on a fresh clon
    * - R7-2
      - A short supply dip well below the falling trip left two class lines following the supply together for 16 to 34 us at tt and ss_cold, and a fault pulse followed the return. The falling comparator worked on 9 to 17 pA at ss_cold.
      - high
-     - @R7-2-FIX@
-     - ``supply_dip`` at every corner, @R7-2-COVER@
+     - Not done. The planned level comparator fed from the unit rails, with a reset path for a collapsed reference, has not been built, so the hold is as it was and the case stays open in the pending list.
+     - none yet (``supply_dip`` is not built); ``supply_step`` and ``powerup`` still cover steps, ramps and the 20 us cut
    * - R7-3
      - A 5 pF line cannot follow a collapsed supply down, because it drains through its pull-up's junction. At 0.5 V at ss_cold the inhibit pull-down takes 237 us to bring it below half the supply.
      - medium
-     - Lines are defined for supplies of 0.7 V and above, and the datasheet says so. The chain from the detector to inhibit is timed at 0.7 V.
-     - ``supply_dip``, judged while the supply is at 0.7 V or more
+     - Lines are defined for supplies of 0.7 V and above, and the datasheet says so. The detector chain has not been retimed at 0.7 V, since the detector is not redesigned yet.
+     - none yet (``supply_dip`` is not built)
    * - R7-4
      - The hold's 307 nA at ff_hot came from the fault line's pull-up (pfet_01v8 w=8 l=0.15, 198 nA at 1.98 V and 70 C while the line is low), and the class-line pull-ups of the same size leaked about 0.2 uA on each low line. The design note had put it on the comparator.
      - medium
-     - @R7-4-FIX@
-     - ``hold_current`` at every corner with the fault line low and high, ``power_corners``
+     - Not done. The pull-ups are still w=8 l=0.15, and the case stays open in the pending list. The design note now puts the current on the pull-ups. ``power_corners`` reports the power at every corner.
+     - ``power_corners`` (reported); ``hold_current`` is not built
    * - R7-5
      - The run-cost plan counted wall times inflated by shared cores, and the model testbench with its fault rerun took about 128 CPU-minutes, one 11-minute run a corner.
      - high

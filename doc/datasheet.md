@@ -32,7 +32,7 @@ The winner-take-all mirrors the four class currents into a Lazzaro core and pass
 
 Four subthreshold comparators in the window block compare s1 and s2 with vlo and vhi. An open sensor pulls its node toward vdd and a shorted one toward vss, and either raises the fault line within about 2.5 us. While fault is high every class line is held low through the drivers' inhibit input, and fault itself is taken from the inhibit net, so a class line has fallen before fault rises. The comparators have about 6 mV of hysteresis, so the fault clears about 6 mV inside the window.
 
-The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips at 1.43 to 1.51 V on a rising supply and releases at 1.28 to 1.32 V on a slow fall, below the 1.62 V of the lowest supply. It starts the power-up timer (121 to 131 us), whose end releases the fault line and starts the class timer (32 to 33 us). These figures come from the ``ready`` testbench at the three corners, on the schematic (``hold_trip``, ``hold_time`` and ``class_timer`` rows of the table below). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 33 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply.
+The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips at 1.43 to 1.51 V on a rising supply and releases at 1.28 to 1.32 V on a slow fall, below the 1.62 V of the lowest supply. It starts the power-up timer (121 to 131 us), whose end releases the fault line and starts the class timer (32 to 33 us). These figures come from the ``ready`` testbench at the three corners, on the schematic (``hold_trip``, ``hold_time`` and ``class_timer`` rows of the table below). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 33 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply. The detector follows a slow fall but can miss a fast dip below its falling trip, and during such a dip a class line may follow the supply. Below 0.7 V of supply no line can be held under half the supply, because a 5 pF line drains only through its pull-up's junction.
 
 While its sensor is open, each buffer holds its output near 0.7 to 0.9 V through a long device beside its input pair whose gate is on vhi, so the chain restarts from near the range when the sensor returns.
 

@@ -56,7 +56,7 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **A supply cut left the timers charged.** A kit MIM timer capacitor kept 0.36 to 0.42 V through a 20 us cut of the supply to 0 V in the reviewer's own decks (Design review, R6-3), and the first hold's comparison node and latches kept about 0.4 V as well, which would read as supply present and hold ended while the supply came back. The hold now has a restart stage: its settle node charges only once the supply is a pfet threshold up and drains into the collapsed supply, and while it is low it clears the comparison node, both timers and the release latch. Through the ``ready`` testbench's 20 us cut the release node stays below 66 uV at tt and ff_hot and 35 mV at ss_cold (schematic), and ``powerup`` with the cut releases the first line 157 to 172 us after the supply returns (every corner, schematic).
 
-**Hold current of 307 nA at ff_hot.** The ``ready`` testbench reads 3.7 nA at tt and 0.6 nA at ss_cold for the hold, but 307 nA at ff_hot (schematic). The falling trip compares half the supply on a pfet with a sixth of it on two w = 4, l = 4 nfets, and at 1.98 V and 70 C a sixth of the supply lies near the nfets' threshold. The power row is judged at tt and is met there; the falling trip is left as it is, and the datasheet lists the current among its limitations. Scaling both sides of that comparison down by the same ratio should keep its trip and cut the current; that has not been tried.
+**Hold current of 307 nA at ff_hot.** The ``ready`` testbench reads 3.7 nA at tt and 0.6 nA at ss_cold for the hold, but 307 nA at ff_hot (schematic). This note first put the current on the falling-trip comparator. A later check in the design review (R7-4) traced it to the fault line's pull-up, pfet_01v8 w=8 l=0.15, which leaks 198 nA at ff 70 C and 1.98 V while the line is low (3.4 pA at l=0.35), and the class-line pull-ups of the same size leak about 0.2 uA on each low line. Longer and wider pull-ups are the fix. They have not been made yet, and the case stands in the pending list. The power row is judged at tt and is met there.
 
 ## Testbenches
 
