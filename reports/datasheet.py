@@ -37,6 +37,8 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 SLOW = "ss_cold"
 CUT_CASE = 2  # the powerup case with a 20 us supply cut
 MODEL = "model"
+# the model fed with a bias-block run of this corner, on the committed typical fit
+MODEL_EXCITATION = "model_excitation"
 MODEL_FIGURES = [("offset_sigma_mv", "Bump's own peak-position offset from the seeded runs, sigma", "mV", 4),
                  ("buffer_sigma_mv", "Offset that a buffer gives its four bumps, from the seeded runs, sigma", "mV", 4),
                  ("height_sigma_pct", "Class height from the seeded runs, sigma", "%", 4),
@@ -100,7 +102,7 @@ def read_config(path=CONFIG):
 
 def netlist(row, benches, cells, run):
     """What a row's figure was simulated on. values.csv calls every bench figure schematic, so this reads the decks."""
-    if row.bench == MODEL:
+    if row.bench == MODEL or row.bench == MODEL_EXCITATION:
         return "model"
     if row.bench not in benches:
         if row.bench in cells and "layout" in cells[row.bench]:

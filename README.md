@@ -34,18 +34,18 @@ The window comparators (`window`) compare both sensor nodes with vlo (120 mV) an
 
 ## Results
 
-Every figure in the tables of this section comes from the `signoff run signoff/melva.toml` that `.ci/run` made through `make test` on a fresh clone with an empty HOME (all of CI took 93 minutes on 8 cores, the melva sign-off 81 minutes of its rows and 11 of its planted faults) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). An earlier whole run in the work tree gave the same figures except the model rows, which it could not give because the model testbench's sweep deck instantiated the window and the hold without their netlists (Design notes, Model). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window` and `ready` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
+Every figure in the tables of this section comes from the `signoff run signoff/melva.toml` that `.ci/run` made through `make test` on a fresh clone with an empty HOME of commit 1b16c8a (all of CI took 15.0 minutes and 96 CPU-minutes by `time` on 8 cores, the melva sign-off 863 s of its rows and 4 s of its planted faults) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window`, `ready` and `model_excitation` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
 
 | Row of the MELVA specification | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
 | Agreement with the float classifier, 40 points, typical | at least 95 % | 95 % | tt | `agree40` |
 | Agreement with the float classifier, 40 points, every corner | at least 90 % | 95 % | every corner | `agree40` |
-| Settled one-hot output after a step across a class boundary | at most 50 us | 30.7 us | ss_cold (27.8 us at tt, 25.0 us at ff_hot) | `step` |
+| Settled one-hot output after a step across a class boundary | at most 50 us | 31.0 us | ss_cold (27.9 us at tt, 25.1 us at ff_hot) | `step` |
 | Bump peak-position offset, sigma | at most 6 mV | 3.98 mV | tt, 30 samples | `offset` |
 | Buffer phase margin with its bump-array load | at least 55 deg | 81.9 deg | ss_cold | `pm` |
 | Power from all supply current | at most 10 uW | 4.61 uW | tt | `power` |
-| Model agreement over 2,000 points, mismatch and noise | at least 92 % | 97.35 % | ff_hot (97.45 % at tt and at ss_cold) | `model` (model) |
-| Model class-cell current error | at most 10 % of peak | 3.24 % of peak | ss_cold (3.11 % at tt, 2.76 % at ff_hot) | `model` (model) |
+| Model agreement over 2,000 points, mismatch and noise | at least 92 % | 97.40 % | ff_hot (97.45 % at tt and at ss_cold) | `model` (model) |
+| Model class-cell current error | at most 10 % of peak | 3.26 % of peak | ss_cold (3.12 % at tt, 2.77 % at ff_hot) | `model` (model) |
 | Buffer input noise, 1 Hz to 100 kHz (stretch, .noise estimate) | at most 1 mV | 0.141 mV | ff_hot | `noise` |
 | Bump array area (reported) | none | 42,994 um2 | layout | `bump_array` |
 
@@ -53,20 +53,24 @@ Every figure in the tables of this section comes from the `signoff run signoff/m
 |---|---|---|---|---|
 | Fault line high, every class line low, after sensor 1 or 2 opens (1 GOhm) | at most 50 us | 2.09 us | ss_cold | `faults` |
 | The same after a short (1 kOhm) | at most 50 us | 2.37 us | ss_cold | `faults` |
-| Class line back after the sensor returns | at most 50 us | 40.5 us | ss_cold (39.4 us at tt and ff_hot) | `faults` |
+| Class line back after the sensor returns | at most 50 us | 40.3 us | ss_cold (39.6 us at tt, 39.3 us at ff_hot) | `faults` |
 | Lines high other than the expected after a break or return | 0 | 0 | every corner | `faults` |
 | Most lines high together at any moment | at most 1 | 1 | every corner | `faults` |
 | Holds with the fault line wrong: low with the sensors at 300k and 900k, high with either at 220k or 1.1 MOhm | 0 | 0 | every corner | `fault_window` |
-| Class line after a 1 ms open returns onto a low-current end point | at most 50 us | 38.7 us | ss_cold (36.3 us at tt, 35.4 us at ff_hot) | `fault_clear` |
+| Class line after a 1 ms open returns onto a low-current end point | at most 50 us | 38.6 us | ss_cold (36.2 us at tt, 35.3 us at ff_hot) | `fault_clear` |
 | Lines high before the first settled output, 10 us and 1 ms ramps, 20 us cut, sensor 1 open or shorted at power-up | 0 | 0 | every corner, every case | `powerup` |
-| First settled output after the start of the ramp (or the return of the supply) | at most 300 us | 202 us | ss_cold, 10 us ramp (194 us at tt, 185 us at ff_hot) | `powerup` |
+| First settled output after the start of the ramp (or the return of the supply) | at most 300 us | 202 us | ss_cold, 10 us ramp | `powerup` |
 | Line changes through supply steps between 1.62 and 1.98 V in 1 us, lead 19.4 % | 0 | 0 | every corner | `supply_step` |
 | Winner-take-all dead band, smallest lead that settles one line within 50 us | at most 1 % of peak | 0.25 % | every corner | `dead_band` |
 | Stray lines in the one-hot run with breaks, 10 mismatch samples | 0 | 0 | tt | `onehot` |
+| Window edges with mismatch, 30 samples: trip above 110 mV and clear below 150 mV on the low side, trip below 550 mV and clear above 450 mV on the high side | every sample | 113.7, 130.2, 489.2 and 466.7 mV at the worst samples | tt | `window` |
+| Model agreement with this corner's excitation from a bias-block run and the committed typical fit (catches the excitation slip) | at least 92 % | 97.45 % | every corner | `model_excitation` (model) |
 
 | Figure of the window and the hold (reported, schematic) | Value | Testbench |
 |---|---|---|
-| Window edges, rising to vhi and falling to vlo | 480.9 to 481.2 mV and 118.8 to 119.1 mV | `window` |
+| Window edges, rising to vhi and falling to vlo | 481.0 to 481.2 mV and 118.8 to 119.1 mV | `window` |
+| Buffer output on its clamp while its sensor is open | 0.70 (ss_cold) to 0.87 V (ff_hot) | `faults` |
+| Power from all supply current, every corner (reported) | 4.12 uW at ss_cold, 4.61 uW at tt, 6.92 uW at ff_hot | `power` |
 | Supply detector trip on a 10 us ramp | 1.43 (ff_hot) to 1.51 V (ss_cold) | `ready` |
 | Power-up timer, from the trip to the release of the fault line | 121 to 131 us | `ready` |
 | Class timer, from a return to the release of the class lines | 32.2 to 33.4 us | `ready` |
@@ -77,7 +81,42 @@ The datasheet, `doc/datasheet.md`, lists every row with its minimum, typical and
 
 The window, the hold and the clamp raised the offset row from 3.22 to 3.98 mV sigma and the model's buffer offset from 3.18 to 3.53 mV. The clamp device beside each buffer's input adds its own mismatch near the top of the range, and the added devices also change which random draws every device takes, so the 30 samples are new draws; the two causes were not separated.
 
-CI takes 93 minutes on 8 cores, against the 30 minutes that it aims at; a whole-circuit testbench costs about 0.34 s of one core for every simulated microsecond (400 us of the `offset` deck in 135 s on an otherwise idle machine), and the testbenches of the outputs in every state added about 37 ms of whole-circuit runs. No row was shortened for time.
+### Run cost
+
+CI took 15.0 minutes on 8 cores and 96 CPU-minutes (user plus sys, `time bash .ci/run` on a fresh clone of commit 1b16c8a beside a read-only copy of the shared documents, with an empty HOME). The table below is `python3 -m reports.runcost` on that run's `build/signoff/melva`. It sums the simulators' own analysis times (`rusage time` in every deck), so a run's CPU is counted once however many runs shared the cores. The longest single run took 3.5 minutes.
+
+| Testbench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| `onehot` | 10 | 14.0 | 1.8 |
+| `powerup` | 15 | 11.7 | 3.5 |
+| `model` | 3 | 10.1 | 3.5 |
+| `ready` | 3 | 9.9 | 3.5 |
+| `agree40` | 3 | 8.7 | 2.9 |
+| `fault_clear` | 3 | 6.5 | 2.3 |
+| `step` | 3 | 6.2 | 2.2 |
+| `offset` | 30 | 6.0 | 0.3 |
+| `window` | 33 | 5.5 | 0.2 |
+| `fault_window` | 3 | 4.0 | 1.6 |
+| `faults` | 3 | 3.1 | 1.1 |
+| `supply_step` | 3 | 2.3 | 0.9 |
+| `power` | 3 | 2.0 | 0.8 |
+| `wtastep` | 3 | 1.2 | 0.4 |
+| `bias` | 3 | 1.1 | 0.4 |
+| `widthlaw` | 3 | 0.9 | 0.3 |
+| `dead_band` | 3 | 0.6 | 0.3 |
+| `pm` | 3 | 0.4 | 0.2 |
+| `noise` | 3 | 0.1 | 0.0 |
+| `corr_edge, fault correlator_single_unit` | 3 | 0.1 | 0.0 |
+| `corr_edge` | 3 | 0.1 | 0.0 |
+| `model_excitation, fault excitation2_short` | 3 | 0.0 | 0.0 |
+| `model_excitation` | 3 | 0.0 | 0.0 |
+| all | 145 | 94.8 | 3.5 |
+
+The cost came out of simulated time and run structure, with reltol = 1e-4 and every row, limit and sample count kept (Design notes, Run cost). Settling windows are 60 us, 1.2 times the 50 us bar, power-up cases end 370 us after the supply's last pass through 1.62 V, the one-hot testbench no longer simulates its transient twice, DC sweeps became slow ramps, the offset and the model run on the blocks that set them, and the excitation slip is caught by a 0.5 s run. The earlier CI took 58 to 93 minutes and 400 CPU-minutes.
+
+### Open items
+
+Two parts of the current stage are not built, and both stand in `signoff/pending`. The hold's supply detector still compares supply taps on picoamperes, so a fast dip below its falling trip can let the class lines follow the supply (Design review, R7-2 and R7-3), and the `supply_dip` testbench and rows do not exist yet. The output pull-ups are still pfet_01v8 w=8 l=0.15, which leak about 0.2 uA on each low line at ff_hot and make the hold draw about 307 nA there (R7-4), so the `hold_current` row does not exist yet. Lines are defined for supplies of 0.7 V and above.
 
 | Design figure | Value | Testbench |
 |---|---|---|
@@ -172,7 +211,7 @@ The excitation slip was chosen with the model. The model fitted at tt predicts 8
 
 ### Crossings
 
-Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. Those runs predate the window comparators, the hold, the buffer clamp and the drivers' inhibit input, which have not been run at the crossings.
+Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. The window, the hold (`ready`) and the buffer clamp and inhibit (`faults`) were added to those runs after the hold and the window were built, on the circuit of commit 1b16c8a.
 
 ## Use
 
