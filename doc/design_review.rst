@@ -422,7 +422,7 @@ The circuit with the window, the hold and the fault line was run on a fresh clon
 Status as landed
 ----------------
 
-The covering runs below are from the ``signoff run signoff/melva.toml`` and ``signoff run signoff/bump_array.toml`` that ``.ci/run`` made on a fresh clone, at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics. The model's figures come from the Python model fitted at each corner to the ``model`` testbench's own runs in the same sign-off run.
+The covering runs below are from the ``signoff run signoff/melva.toml`` and ``signoff run signoff/bump_array.toml`` that ``.ci/run`` made on a fresh clone of commit 1b16c8a, at tt, ss_cold and ff_hot, with the bump array simulated from its extracted layout and the other blocks from their schematics. The model's figures come from the Python model fitted at each corner to the ``model`` testbench's own runs in the same sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,7 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - Case
      - Result
    * - DR-1
-     - ``agree40`` 95 % and ``step`` 30.7 us at ss_cold. The class nodes sit at 0.59 V or more at every corner (``step``, class_node_headroom row).
+     - ``agree40`` 95 % and ``step`` 31.0 us at ss_cold. The class nodes sit at 0.59 V or more at every corner (``step``, class_node_headroom row).
    * - DR-2
      - iref_headroom met, 0.61 V at ss_cold.
    * - DR-3, DR-6
@@ -441,11 +441,11 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - DR-5
      - Trained widths 57.1 to 68.3 mV inside 56.5 to 81.4 mV. Float accuracy 72.7 %.
    * - DR-7, S-2, R2-1, R3-2
-     - ``settle`` met at every corner (30.7 us at ss_cold, 27.8 us at tt, 25.0 us at ff_hot), with every step gating, the close calls included.
+     - ``settle`` met at every corner (31.0 us at ss_cold, 27.9 us at tt, 25.1 us at ff_hot), with every step gating, the close calls included.
    * - DR-8
      - wta_overshoot 7.0 % at most.
    * - DR-9, R2-7, R3-7, R3-8
-     - The model fits the doublet's closed form per bump and corner, with the largest class-current error 3.24 % of peak at ss_cold (``model_fit``). It draws offsets, class heights, WTA balances and excitation ratios from four seeded whole-circuit runs at each corner and agrees 97.35 % at ff_hot, its worst corner (``model_agreement``). Sensor 2's excitation built from 44 of 50 units gives 85.5 % at every corner and is caught (``excitation2_short``). One corner costs about 6 minutes of CPU, three runs at a time.
+     - The model fits the doublet's closed form per bump and corner, with the largest class-current error 3.24 % of peak at ss_cold (``model_fit``). It draws offsets, class heights, WTA balances and excitation ratios from four seeded whole-circuit runs at each corner and agrees 97.40 % at ff_hot, its worst corner (``model_agreement``). Its mismatch comes from seeded runs of the bias, buffers, array and WTA. Sensor 2's excitation built from 44 of 50 units is caught by ``model_excitation`` at every corner. One corner costs about 3.4 CPU-minutes.
    * - S-1, R2-3
      - One line high at every held point in 10 mismatch samples at tt (``onehot``). No time with two lines high in the near ties at any corner (``wtastep``).
    * - S-3, R2-9
@@ -475,7 +475,7 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - R5-4, R6-4
      - ``fault_open`` 2.09 us and ``fault_short`` 2.37 us at most, ``fault_window`` 0 wrong holds at every corner. Window edges 118.8 to 119.1 mV and 480.9 to 481.2 mV, nominal.
    * - R5-6, R6-1
-     - ``fault_return`` 40.5 us and ``fault_clear`` 38.7 us at most (ss_cold), with no stray line. The class timer reads 32.2 to 33.4 us.
+     - ``fault_return`` 40.3 us and ``fault_clear`` 38.6 us at most (ss_cold), with no stray line. The class timer reads 32.2 to 33.4 us.
    * - R5-8, R6-2
      - ``fault_onehot`` at most 1 line at any moment, ``fault_stray`` 0 at every corner, ``onehot_stray`` 0 and ``onehot_many`` 1 in all 10 samples at tt.
    * - R6-5
@@ -484,3 +484,13 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
      - ``power_tt`` 4.61 uW with the window pins driven by the template source.
    * - R4-2
      - Class height from the WTA mirror and core 3.0 to 3.4 % sigma (``make budget``).
+   * - R7-1, R7-5
+     - CI took 15.0 minutes and 96 CPU-minutes on 8 cores, its longest run 3.5 minutes (the README's run-cost table). Every row is met.
+   * - R7-2, R7-3, R7-4
+     - Open. The supply detector and the output pull-ups are not redesigned, and ``supply_dip`` and ``hold_current`` stand in the pending list. ``power_corners`` reads 4.12, 4.61 and 6.92 uW at ss_cold, tt and ff_hot.
+   * - R7-6
+     - Every one of 30 samples at tt keeps its edges inside the bars: worst trip 113.7 and 489.2 mV, worst clear 130.2 and 466.7 mV.
+   * - R7-7
+     - ``make crossings`` ran the hold (``ready``) and the clamp and inhibit (``faults``) at all five crossings with no miss. Its first run of the window ran the 30 mismatch samples at each crossing, which the runner refused, so the window's crossings were not recorded in that run; the runner now asks for the nominal run alone.
+   * - R7-8
+     - The folders of the README's layout of the repository; pytest passes (189).

@@ -77,7 +77,8 @@ def classify_at(r1, r2):
 
 def command(bench, key, corner, at):
     out = (OUT / f"{bench}_{key}").relative_to(ROOT)
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    # one nominal run a crossing, also for a testbench with mismatch rows
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     for name, value in at.items():
         words += ["--at", f"{name}={value}"]
     return words

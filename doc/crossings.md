@@ -11,29 +11,55 @@ MELVA holds no kit resistor or capacitor inside the IP, so it has no crossing of
 | bias | `bias` | iref_v | 0.6119 | 0.7703 | 0.972 | 0.8032 | 0.9389 |
 | bias | `bias` | exc_err_pct | 0.02893 | 0.0316 | 0.04713 | 0.0376 | 0.0394 |
 | bias | `bias` | bias_ua | 0.6017 | 0.6014 | 0.6019 | 0.6017 | 0.6015 |
-| buffer | `pm` | pm_deg | 81.71 | 82.32 | 81.67 | 81.73 | 82.24 |
-| buffer | `pm` | ugf_khz | 165.7 | 140.8 | 168 | 168 | 140.8 |
+| buffer | `pm` | pm_deg | 81.91 | 82.53 | 81.86 | 81.93 | 82.46 |
+| buffer | `pm` | ugf_khz | 162.5 | 138 | 164.7 | 164.6 | 138 |
 | buffer | `pm` | gain_db | 38.34 | 36.1 | 38.34 | 38.34 | 36.09 |
 | bump | `bump` | peak_na | 40.48 | 41.08 | 41.61 | 41.13 | 41.49 |
 | bump | `bump` | mean_mv | 300 | 300.1 | 300 | 300 | 300.1 |
 | bump | `bump` | width_mv | 49.49 | 55.64 | 49.41 | 49.34 | 55.72 |
 | bump | `bump` | gain | 0.997 | 1.015 | 1.025 | 1.014 | 1.025 |
-| bump | `bump` | floor_pct | 0.1159 | 0.3126 | 0.1191 | 0.1186 | 0.3132 |
+| bump | `bump` | floor_pct | 0.1155 | 0.3119 | 0.1187 | 0.1182 | 0.3125 |
 | wta and outdrv | `wtastep` | overshoot_pct | 7.044 | 6.041 | 7.234 | 7.394 | 5.629 |
-| wta and outdrv | `wtastep` | settle_us | 6.678 | 5.001 | 6.767 | 6.269 | 5.695 |
-| wta and outdrv | `wtastep` | tie_settle_c_us | 7.234 | 5.981 | 7.289 | 6.962 | 6.698 |
+| wta and outdrv | `wtastep` | settle_us | 6.682 | 5.002 | 6.766 | 6.251 | 5.697 |
+| wta and outdrv | `wtastep` | tie_settle_c_us | 7.238 | 5.98 | 7.296 | 6.963 | 6.689 |
 | wta and outdrv | `wtastep` | two_high_us | 0 | 0 | 0 | 0 | 0 |
 | wta and outdrv | `wtastep` | t2_vds_mv | 634.7 | 1056 | 994.6 | 916.3 | 1135 |
 | wta and outdrv | `wtastep` | ic_v_min | 0.5702 | 0.7221 | 0.9302 | 0.7611 | 0.8909 |
-| whole circuit | `power` | power_uw | 4.049 | 4.317 | 4.972 | 4.51 | 4.596 |
+| window | `window` | lo_trip_mv | no value | no value | no value | no value | no value |
+| window | `window` | lo_clear_mv | no value | no value | no value | no value | no value |
+| window | `window` | hi_trip_mv | no value | no value | no value | no value | no value |
+| window | `window` | hi_clear_mv | no value | no value | no value | no value | no value |
+| window | `window` | t_open_us | no value | no value | no value | no value | no value |
+| window | `window` | t_short_us | no value | no value | no value | no value | no value |
+| window | `window` | t_return_us | no value | no value | no value | no value | no value |
+| window | `window` | i_window_na | no value | no value | no value | no value | no value |
+| hold | `ready` | trip_rise_v | 1.511 | 1.432 | 1.52 | 1.539 | 1.373 |
+| hold | `ready` | trip_fall_v | 1.284 | 1.317 | 1.279 | 1.326 | 1.291 |
+| hold | `ready` | t_hold_us | 131.3 | 116.1 | 134.8 | 125.7 | 128.8 |
+| hold | `ready` | t_rearm_us | 33.43 | 30.8 | 34.48 | 32.07 | 33.71 |
+| hold | `ready` | i_ready_na | 0.6053 | 160.6 | 1.222 | 1.091 | 29.13 |
+| hold | `ready` | fault_edge_ns | 8.973 | 6.467 | 4.362 | 5.186 | 5.043 |
+| buffer clamp and inhibit | `faults` | clamp_v | 0.6986 | 0.7952 | 0.8307 | 0.7904 | 0.8625 |
+| buffer clamp and inhibit | `faults` | open_us | 2.091 | 2.061 | 2.072 | 2.047 | 2.103 |
+| buffer clamp and inhibit | `faults` | short_us | 2.371 | 2.36 | 2.351 | 2.298 | 2.425 |
+| buffer clamp and inhibit | `faults` | return_us | 40.3 | 36.92 | 41.37 | 38.55 | 40.91 |
+| buffer clamp and inhibit | `faults` | stray_lines | 0 | 0 | 0 | 0 | 0 |
+| buffer clamp and inhibit | `faults` | lines_high_max | 1 | 1 | 1 | 1 | 1 |
+| whole circuit | `power` | power_uw | 4.117 | 4.857 | 5.057 | 4.587 | 4.749 |
 | whole circuit | `classify` | winner | 0 | 0 | 0 | 0 | 0 |
-| whole circuit | `classify` | settle_us | 13.5 | 12.98 | 13.41 | 13.19 | 13.62 |
+| whole circuit | `classify` | settle_us | 17.42 | 12.88 | 20.4 | 13.13 | 13.51 |
 
 `classify` steps the sensors to R1 = 600k and R2 = 400k, whose float class is 0.
 
 ## Misses
 
-Every block worked and met every row of the configuration at every crossing.
+These testbenches stopped working or missed a row of the configuration at a crossing:
+
+- `window` at ss, 1.62 V, 0 C: 31 run folders where one was expected
+- `window` at ff, 1.62 V, 70 C: 31 run folders where one was expected
+- `window` at ss, 1.98 V, 0 C: 31 run folders where one was expected
+- `window` at tt, 1.8 V, 0 C: 31 run folders where one was expected
+- `window` at tt, 1.8 V, 70 C: 31 run folders where one was expected
 
 ## Runs
 
@@ -43,8 +69,10 @@ Every figure was made by `signoff sim`. The deck of each run carried the process
 - `pm`: extracted layout of bump_array; schematic of bias, buffer, outdrv, wta
 - `bump`: schematic of bias, bump
 - `wtastep`: schematic of bias, outdrv, wta
-- `power`: extracted layout of bump_array; schematic of bias, buffer, outdrv, wta
-- `classify`: extracted layout of bump_array; schematic of bias, buffer, outdrv, wta
+- `ready`: schematic of bias, ready
+- `faults`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
+- `power`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
+- `classify`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
 
 | Crossing | Command, with the testbench in place of BENCH |
 |---|---|
