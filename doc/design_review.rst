@@ -491,6 +491,6 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - R7-6
      - Every one of 30 samples at tt keeps its edges inside the bars: worst trip 113.7 and 489.2 mV, worst clear 130.2 and 466.7 mV.
    * - R7-7
-     - ``make crossings`` ran the hold (``ready``) and the clamp and inhibit (``faults``) at all five crossings with no miss. Its first run of the window ran the 30 mismatch samples at each crossing, which the runner refused, so the window's crossings were not recorded in that run; the runner now asks for the nominal run alone.
+     - ``make crossings`` ran the window, the hold (``ready``) and the clamp and inhibit (``faults``) at all five crossings with no miss (45 runs in all).
    * - R7-8
      - The folders of the README's layout of the repository; pytest passes (189).

@@ -211,7 +211,7 @@ The excitation slip was chosen with the model. The model fitted at tt predicts 8
 
 ### Crossings
 
-Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block that was run worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. The hold (`ready`) and the buffer clamp and inhibit (`faults`) were added to those runs on the circuit of commit 1b16c8a and worked at every crossing. The window was added too, but that run asked for its 30 mismatch samples at each crossing and recorded no window figure, so the window has still not been run at the crossings; the runner now asks for the nominal run alone.
+Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block that was run worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. The window, the hold (`ready`) and the buffer clamp and inhibit (`faults`) were added to those runs on the circuit of commit 1ab22a7 and worked at every crossing. A first run of them recorded no window figure, because it asked for the window's 30 mismatch samples at each crossing, and the runner now asks for the nominal run alone.
 
 ## Use
 

@@ -25,14 +25,14 @@ MELVA holds no kit resistor or capacitor inside the IP, so it has no crossing of
 | wta and outdrv | `wtastep` | two_high_us | 0 | 0 | 0 | 0 | 0 |
 | wta and outdrv | `wtastep` | t2_vds_mv | 634.7 | 1056 | 994.6 | 916.3 | 1135 |
 | wta and outdrv | `wtastep` | ic_v_min | 0.5702 | 0.7221 | 0.9302 | 0.7611 | 0.8909 |
-| window | `window` | lo_trip_mv | no value | no value | no value | no value | no value |
-| window | `window` | lo_clear_mv | no value | no value | no value | no value | no value |
-| window | `window` | hi_trip_mv | no value | no value | no value | no value | no value |
-| window | `window` | hi_clear_mv | no value | no value | no value | no value | no value |
-| window | `window` | t_open_us | no value | no value | no value | no value | no value |
-| window | `window` | t_short_us | no value | no value | no value | no value | no value |
-| window | `window` | t_return_us | no value | no value | no value | no value | no value |
-| window | `window` | i_window_na | no value | no value | no value | no value | no value |
+| window | `window` | lo_trip_mv | 118.8 | 119.1 | 118.8 | 119 | 118.9 |
+| window | `window` | lo_clear_mv | 125.2 | 126.9 | 125.3 | 126.1 | 126 |
+| window | `window` | hi_trip_mv | 481.2 | 481 | 481.2 | 481.1 | 481.1 |
+| window | `window` | hi_clear_mv | 474.6 | 473 | 474.5 | 473.7 | 473.9 |
+| window | `window` | t_open_us | 1.772 | 1.772 | 1.772 | 1.738 | 1.796 |
+| window | `window` | t_short_us | 1.491 | 1.482 | 1.475 | 1.423 | 1.543 |
+| window | `window` | t_return_us | 3.194 | 1.28 | 0.935 | 1.055 | 1.044 |
+| window | `window` | i_window_na | 40.89 | 40.77 | 41.09 | 40.96 | 40.87 |
 | hold | `ready` | trip_rise_v | 1.511 | 1.432 | 1.52 | 1.539 | 1.373 |
 | hold | `ready` | trip_fall_v | 1.284 | 1.317 | 1.279 | 1.326 | 1.291 |
 | hold | `ready` | t_hold_us | 131.3 | 116.1 | 134.8 | 125.7 | 128.8 |
@@ -53,13 +53,7 @@ MELVA holds no kit resistor or capacitor inside the IP, so it has no crossing of
 
 ## Misses
 
-These testbenches stopped working or missed a row of the configuration at a crossing:
-
-- `window` at ss, 1.62 V, 0 C: 31 run folders where one was expected
-- `window` at ff, 1.62 V, 70 C: 31 run folders where one was expected
-- `window` at ss, 1.98 V, 0 C: 31 run folders where one was expected
-- `window` at tt, 1.8 V, 0 C: 31 run folders where one was expected
-- `window` at tt, 1.8 V, 70 C: 31 run folders where one was expected
+Every block worked and met every row of the configuration at every crossing.
 
 ## Runs
 
@@ -69,6 +63,7 @@ Every figure was made by `signoff sim`. The deck of each run carried the process
 - `pm`: extracted layout of bump_array; schematic of bias, buffer, outdrv, wta
 - `bump`: schematic of bias, bump
 - `wtastep`: schematic of bias, outdrv, wta
+- `window`: schematic of bias, window
 - `ready`: schematic of bias, ready
 - `faults`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
 - `power`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
@@ -76,11 +71,11 @@ Every figure was made by `signoff sim`. The deck of each run carried the process
 
 | Crossing | Command, with the testbench in place of BENCH |
 |---|---|
-| ss, 1.62 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner ss_cold -j 1 --out build/crossings/BENCH_ss_1v62_0c` |
-| ff, 1.62 V, 70 C | `signoff sim signoff/melva.toml BENCH --corner ff_hot -j 1 --out build/crossings/BENCH_ff_1v62_70c --at vdd=1.62` |
-| ss, 1.98 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner ss_cold -j 1 --out build/crossings/BENCH_ss_1v98_0c --at vdd=1.98` |
-| tt, 1.8 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner tt -j 1 --out build/crossings/BENCH_tt_1v8_0c --at temp=0` |
-| tt, 1.8 V, 70 C | `signoff sim signoff/melva.toml BENCH --corner tt -j 1 --out build/crossings/BENCH_tt_1v8_70c --at temp=70` |
+| ss, 1.62 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner ss_cold --samples 0 -j 1 --out build/crossings/BENCH_ss_1v62_0c` |
+| ff, 1.62 V, 70 C | `signoff sim signoff/melva.toml BENCH --corner ff_hot --samples 0 -j 1 --out build/crossings/BENCH_ff_1v62_70c --at vdd=1.62` |
+| ss, 1.98 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner ss_cold --samples 0 -j 1 --out build/crossings/BENCH_ss_1v98_0c --at vdd=1.98` |
+| tt, 1.8 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner tt --samples 0 -j 1 --out build/crossings/BENCH_tt_1v8_0c --at temp=0` |
+| tt, 1.8 V, 70 C | `signoff sim signoff/melva.toml BENCH --corner tt --samples 0 -j 1 --out build/crossings/BENCH_tt_1v8_70c --at temp=70` |
 
 `classify` adds `--at r1=600000` `--at r2=400000` `--at r1start=715416` `--at r2start=758178`.
 
