@@ -69,8 +69,8 @@ Every figure in the tables of this section comes from the `signoff run signoff/m
 | Figure of the window and the hold (reported, schematic) | Value | Testbench |
 |---|---|---|
 | Window edges, rising to vhi and falling to vlo | 481.0 to 481.2 mV and 118.8 to 119.1 mV | `window` |
-| Buffer output on its clamp while its sensor is open | 0.70 (ss_cold) to 0.87 V (ff_hot) | `faults` |
-| Power from all supply current, every corner (reported) | 4.12 uW at ss_cold, 4.61 uW at tt, 6.92 uW at ff_hot | `power` |
+| Buffer output on its clamp while its sensor is open (extracted array, other blocks schematic) | 0.70 (ss_cold) to 0.87 V (ff_hot) | `faults` |
+| Power from all supply current, every corner (reported; extracted array, other blocks schematic) | 4.12 uW at ss_cold, 4.61 uW at tt, 6.92 uW at ff_hot | `power` |
 | Supply detector trip on a 10 us ramp | 1.43 (ff_hot) to 1.51 V (ss_cold) | `ready` |
 | Power-up timer, from the trip to the release of the fault line | 121 to 131 us | `ready` |
 | Class timer, from a return to the release of the class lines | 32.2 to 33.4 us | `ready` |
