@@ -386,18 +386,18 @@ The circuit with the window, the hold and the fault line was run on a fresh clon
    * - R7-2
      - A short supply dip well below the falling trip left two class lines following the supply together for 16 to 34 us at tt and ss_cold, and a fault pulse followed the return. The falling comparator worked on 9 to 17 pA at ss_cold.
      - high
-     - Not done. The planned level comparator fed from the unit rails, with a reset path for a collapsed reference, has not been built, so the hold is as it was and the case stays open in the pending list.
-     - none yet (``supply_dip`` is not built); ``supply_step`` and ``powerup`` still cover steps, ramps and the 20 us cut
+     - The falling trip is a level comparator on the unit rails: one and a half unit sinks against three hvt pfets with five sixths of the supply on their gates, which give way at 1.15 to 1.35 V on a slow fall. A legal 1.98 to 1.62 V step sags the unit current, which only weakens the sink. ok and a unit-current monitor drive inhibit and the fault gate directly, and ok falling resets the power-up timer, so a dip that collapses the reference is caught on the return. The restart stage still clears the hold after a cut to 0 V.
+     - ``supply_dip`` at every corner: dips to 1.07, 1.0, 0.8, 0.5 and 0 V, 1 us to 1 ms long, with 1 to 100 us edges (five rows); ``supply_step``; ``powerup``
    * - R7-3
      - A 5 pF line cannot follow a collapsed supply down, because it drains through its pull-up's junction. At 0.5 V at ss_cold the inhibit pull-down takes 237 us to bring it below half the supply.
      - medium
-     - Lines are defined for supplies of 0.7 V and above, and the datasheet says so. The detector chain has not been retimed at 0.7 V, since the detector is not redesigned yet.
-     - none yet (``supply_dip`` is not built)
+     - Lines are defined for supplies of 0.7 V and above, and the datasheet says so. The inhibit pull-downs of the line drivers and the fault line's pull-down are lvt w=4 l=0.5, and the ``ready`` testbench drops its supply to 0.7 V in 1 us: inhibit rises 0.75 to 1.17 us and the fault line falls 0.79 to 1.32 us after the supply passes 1.10 V. The power-up, supply-step and supply-dip figures judge a line only while the supply is at 0.7 V or more; the power-up figure judged from 0.5 V before, which the earlier drivers met by 4 mV at ss_cold after the 20 us cut, and the longer pull-ups leave 0.317 V on a line there (Design notes).
+     - ``supply_dip`` judged from 0.7 V of supply; the ``ready`` testbench's dip to 0.7 V (reported figures)
    * - R7-4
      - The hold's 307 nA at ff_hot came from the fault line's pull-up (pfet_01v8 w=8 l=0.15, 198 nA at 1.98 V and 70 C while the line is low), and the class-line pull-ups of the same size leaked about 0.2 uA on each low line. The design note had put it on the comparator.
      - medium
-     - Not done. The pull-ups are still w=8 l=0.15, and the case stays open in the pending list. The design note now puts the current on the pull-ups. ``power_corners`` reports the power at every corner.
-     - ``power_corners`` (reported); ``hold_current`` is not built
+     - Every output pull-up is w=22 l=0.35, which keeps the fault line's 5 pF edge at 8.8 ns at ss_cold (9.0 ns before); the hold's other lvt pull-ups are l=2 and its divider w=0.5 l=4. The ``ready`` testbench reads the hold's current with the fault line low and with it high. The design note puts the current on the pull-ups. ``power_corners`` reports the power at every corner.
+     - ``hold_current`` at every corner, both fault states; ``power_corners`` (reported)
    * - R7-5
      - The run-cost plan counted wall times inflated by shared cores, and the model testbench with its fault rerun took about 128 CPU-minutes, one 11-minute run a corner.
      - high

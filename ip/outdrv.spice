@@ -39,10 +39,11 @@ xinv1n stage1 compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xinv2p stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2n stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 5 pF class line, a nor of stage2 and inhibit
-* the series pull-up is twice as wide so the rising edge keeps the speed of the old inverter
-xinv3p_inhibit pullup inhibit vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinv3p cls stage2 pullup vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the pull-ups are l=0.35, where l=0.15 leaked about 0.2 uA on each low line at ff 70 C, and w=22 in series keeps
+* the rising edge on 5 pF; the lvt inhibit pull-down takes the line under half the supply at a 0.7 V supply
+xinv3p_inhibit pullup inhibit vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.35 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xinv3p cls stage2 pullup vdd sky130_fd_pr__pfet_01v8 w=22 l=0.35 ad=6.38 as=6.38 pd=44.58 ps=44.58
 xinv3n cls stage2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv3n_inhibit cls inhibit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv3n_inhibit cls inhibit vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends

@@ -16,8 +16,8 @@ SAMPLE_BEFORE_END = 1e-6
 HIGH, LOW = 0.9, 0.1
 # two lines crossing in a hand-over overlap for a fraction of a microsecond on their 5 pF loads
 TRANSITION = 1e-6
-# below this supply no line can be read as high
-SUPPLY_FLOOR = 0.5
+# lines are defined for supplies of 0.7 V and above: below it no pull-down takes a 5 pF line under half the supply in time
+SUPPLY_FLOOR = 0.7
 
 
 def read_waves(path, columns=LINES):
@@ -198,19 +198,92 @@ def changes(time, lines, supply, start):
     return int(np.sum(np.any(high[1:] != high[:-1], axis=1)))
 
 
+def judged_high(lines, supply, floor):
+    """Each line read as high against half of the supply, at the samples where the supply is at floor or above."""
+    supply = np.asarray(supply, dtype=float).reshape(-1, 1)
+    return (lines > supply / 2) & (supply >= floor)
+
+
+def dip_figures(time, lines, supply, expected, dips, level, floor, back):
+    """Worst clearing time and return time, in seconds, and counts of early lines and unheld dips, over supply dips
+    under a held class, each dip judged until the end of its window.
+
+    A dip clears when every line is low, counted from the supply falling below level; if it never clears, the time
+    to the window's end. Early lines are those other than the held class that are high from the dip's start until
+    it falls below level, and any line high between the clearing and the arrival of the next output. The return
+    time runs from the supply rising back through back to the settled held class, and is the window's length if
+    that never settles. Lines are judged only where the supply is at floor or above."""
+    high = judged_high(lines, supply, floor)
+    own = np.arange(lines.shape[1]) == expected
+    good = settled(lines, supply.reshape(-1, 1), expected)
+    right = np.all(high == own, axis=1)
+    quiet = ~np.any(high, axis=1)
+    index = np.arange(len(time))
+    clear, early, returns, unheld = 0.0, 0, 0.0, 0
+    for dip in dips:
+        start, end = dip["start"], dip["end"]
+        if not time[0] < start < end <= time[-1]:
+            raise ValueError(f"dip at {start * 1e6:.1f} us does not fit the run")
+        unheld += int(not good[index[time < start][-1]])
+        below = index[(time >= start) & (supply < level)]
+        if len(below) == 0:
+            raise ValueError(f"dip at {start * 1e6:.1f} us never falls below {level:.3f} V")
+        cross = below[0]
+        up = index[(index > cross) & (supply >= back)]
+        if len(up) == 0 or time[up[0]] > end:
+            raise ValueError(f"dip at {start * 1e6:.1f} us never returns through {back:.3f} V")
+        ret = up[0]
+        early += int(np.sum(np.any(high[(time >= start) & (index < cross)][:, ~own], axis=0)))
+        last = index[time <= end][-1]
+        cleared = index[(index >= cross) & (index <= last) & quiet]
+        if len(cleared) == 0:
+            clear = max(clear, float(end - time[cross]))
+            returns = max(returns, float(end - time[ret]))
+            continue
+        first = cleared[0]
+        clear = max(clear, float(time[first] - time[cross]))
+        if good[last]:
+            bad = index[(index >= first) & (index <= last) & ~good]
+            out = bad[-1] + 1
+            returns = max(returns, float(time[out] - time[ret]), 0.0)
+        else:
+            out = last + 1
+            returns = max(returns, float(end - time[ret]))
+        wrong = index[(index >= first) & (index < out) & ~right]
+        arrived = wrong[-1] + 1 if len(wrong) else first
+        early += int(np.sum(np.any(high[first:arrived], axis=0)))
+    return clear, early, returns, unheld
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the MELVA system benches from their class-line waveforms")
     parser.add_argument("bench", choices=["agree40", "step", "onehot", "classify", "faults", "fault_window", "fault_clear",
-                                          "powerup", "supply_step"])
+                                          "powerup", "supply_step", "supply_dip"])
     parser.add_argument("--waves", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--start", type=float, default=200e-6, help="classify: time of the sensor step (s)")
-    parser.add_argument("--case", type=int, default=0, help="powerup: the case, where SIGNOFF_CASE is not set")
+    parser.add_argument("--case", type=int, default=0, help="powerup, supply_dip: the case, where SIGNOFF_CASE is not set")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     waves = args.waves or folder / f"{args.bench}.txt"
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+
+    if args.bench == "supply_dip":
+        time, table = read_waves(waves, OUTPUTS + (SUPPLY,))
+        lines, supply = table[:, :-1], table[:, -1]
+        settings = json.loads((ROOT / "benches" / "supply_dip_seq.json").read_text())
+        case = settings["cases"][int(float(os.environ.get("SIGNOFF_CASE", args.case)))]
+        clear, early, returns, unheld = dip_figures(time, lines, supply, settings["expected"], case["dips"],
+                                                    settings["level"], settings["floor"], settings["back"])
+        first = case["dips"][0]["start"]
+        print(f"clear_us = {clear * 1e6:.3f}")
+        print(f"early_lines = {early}")
+        print(f"return_us = {returns * 1e6:.3f}")
+        print(f"lines_high_max = {int(judged_high(lines, supply, settings['floor'])[time >= first].sum(axis=1).max())}")
+        print(f"unheld_dips = {unheld}")
+        print(f"* {case['what']}")
+        return 0
 
     if args.bench in ("powerup", "supply_step"):
         time, table = read_waves(waves, OUTPUTS + (SUPPLY,))

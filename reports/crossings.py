@@ -38,7 +38,7 @@ BLOCKS = (
                                    "ic_v_min")),
     ("window", "window", ("lo_trip_mv", "lo_clear_mv", "hi_trip_mv", "hi_clear_mv", "t_open_us", "t_short_us",
                           "t_return_us", "i_window_na")),
-    ("hold", "ready", ("trip_rise_v", "trip_fall_v", "t_hold_us", "t_rearm_us", "i_ready_na", "fault_edge_ns")),
+    ("hold", "ready", ("trip_rise_v", "trip_fall_v", "t_hold_us", "t_rearm_us", "i_quiet_na", "fault_edge_ns")),
     ("buffer clamp and inhibit", "faults", ("clamp_v", "open_us", "short_us", "return_us", "stray_lines",
                                             "lines_high_max")),
     ("whole circuit", "power", ("power_uw",)),

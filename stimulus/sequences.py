@@ -309,6 +309,82 @@ def powerup(means, sigmas):
     (BENCHES / "powerup_seq.json").write_text(json.dumps(settings, indent=1) + "\n")
 
 
+# the supply detector releases the lines on a fall at 1.16 V or higher at every corner, so every dip below this
+# level must clear them; below 0.7 V a 5 pF line cannot be pulled under half the supply
+DIP_LEVEL = 1.10
+DIP_FLOOR = 0.70
+DIP_START = 250e-6
+DIP_WINDOW = 360e-6
+
+
+def supply_dip(means, sigmas):
+    """Supply dips under the held point of supply_step, chosen by the deck's case parameter.
+
+    Together the cases cover depth (just below the trip, 1.0, 0.8, 0.5 and 0 V), length (1 us, 10 us, 1 ms) and
+    edge time (1, 10, 20 and 100 us). Case 0 dips just below the falling trip for 1 us with 1 us edges, then falls
+    to 0 V in 1 us, stays 1 us and returns in 10 us; case 1 dips to 1.0 V, where the reference collapses at ss_cold,
+    for 1 ms with 20 us edges; case 2 drops to 0.5 V for 10 us with 1 us edges, so the unit current stops and comes
+    back with the supply, then falls to 0.8 V over 100 us and returns over 100 us. Each return is followed by a
+    360 us window, 1.2 times the power-up row's 300 us."""
+    set40, _, _ = load_points(CASES / "set40.csv")
+    lead = margins(relative_currents(set40, means, sigmas))
+    index = min((i for i in range(len(set40)) if lead[i] >= STEP_LEAD), key=lambda i: lead[i])
+    point = set40[index]
+    klass = int(classify(np.array([point]), means, sigmas)[0])
+    r1, r2 = resistance(point)
+    # a line keeps about 0.4 V through a collapse to 0 V, which reads high until a 1 us return passes 0.8 V,
+    # so the return from 0 V takes the 10 us of the power-up ramp
+    plans = [("1 us just below the falling trip with 1 us edges, then 1 us at 0 V after a 1 us fall, 10 us return",
+              [(DIP_LEVEL - 0.03, EDGE, 1e-6, EDGE), (0.0, EDGE, 1e-6, 10e-6)]),
+             ("1 ms at 1.0 V, 20 us edges", [(1.0, 20e-6, 1e-3, 20e-6)]),
+             ("10 us at 0.5 V with 1 us edges, then 10 us at 0.8 V with 100 us edges",
+              [(0.5, EDGE, 10e-6, EDGE), (0.8, 100e-6, 10e-6, 100e-6)])]
+    slots = max(len(dips) for _, dips in plans)
+    never = 1.0
+    cases = []
+    for what, dips in plans:
+        entries, start = [], DIP_START
+        for low, fall, length, rise in dips:
+            back = start + fall + length + rise
+            entries.append({"start": round(start, 9), "low": low, "fall": fall, "length": length, "rise": rise,
+                            "end": round(back + DIP_WINDOW, 9)})
+            start = back + DIP_WINDOW
+        cases.append({"what": what, "dips": entries, "stop": round(start, 9)})
+
+    def pick(values):
+        text = values[-1]
+        for number in reversed(range(len(values) - 1)):
+            text = f"(case == {number}) ? {values[number]} : ({text})"
+        return "{" + text + "}"
+
+    def microseconds(seconds):
+        return "1" if seconds == never else f"{seconds * 1e6:g}u"
+
+    deck = [f"* {GENERATED}",
+            f"* point {index} of the 40-point set, lead {100 * lead[index]:.1f} %"] + [
+            f"* case {i}: {c['what']}" for i, c in enumerate(cases)]
+    supply = ["0 0", "10u {vdd}"]
+    for slot in range(slots):
+        for key in ("start", "low", "fall", "length", "rise"):
+            values = []
+            for case in cases:
+                dip = case["dips"][slot] if slot < len(case["dips"]) else {"start": never, "low": 0.0, "fall": EDGE,
+                                                                              "length": EDGE, "rise": EDGE}
+                values.append(f"{dip[key]:g}" if key == "low" else microseconds(dip[key]))
+            deck.append(f".param dip{slot}{key}={pick(values)}")
+        t0, tl, tr = f"dip{slot}start", f"dip{slot}start+dip{slot}fall", f"dip{slot}start+dip{slot}fall+dip{slot}length"
+        supply += [f"{{{t0}}} {{vdd}}", f"{{{tl}}} {{dip{slot}low}}", f"{{{tr}}} {{dip{slot}low}}",
+                   f"{{{tr}+dip{slot}rise}} {{vdd}}"]
+    deck += [f".param tstop={pick([microseconds(c['stop']) for c in cases])}",
+             f"vsupply vdd 0 pwl({' '.join(supply)})",
+             f"vr1ctl r1ctl 0 {r1:.0f}",
+             f"vr2ctl r2ctl 0 {r2:.0f}"]
+    (BENCHES / "supply_dip_seq.spice").write_text("\n".join(deck) + "\n")
+    settings = {"generated": GENERATED, "expected": klass, "what": f"point {index}, lead {100 * lead[index]:.1f} %",
+                "level": DIP_LEVEL, "floor": DIP_FLOOR, "back": SUPPLY_RANGE[0], "cases": cases}
+    (BENCHES / "supply_dip_seq.json").write_text(json.dumps(settings, indent=1) + "\n")
+
+
 def onehot(means, sigmas):
     """Class means and two far points held in turn, then a sensor opened and one shorted, each returning."""
     points = list(np.vstack([means, far_points(means, sigmas)]))
@@ -362,6 +438,7 @@ def main(argv=None):
     fault_clear(means, sigmas)
     fault_window(means, sigmas)
     supply_step(means, sigmas)
+    supply_dip(means, sigmas)
     powerup(means, sigmas)
     return 0
 

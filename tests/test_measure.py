@@ -278,3 +278,117 @@ def test_a_plain_step_may_pass_a_third_class_but_a_return_may_not():
     for event, strays in (("hold", 0), ("return", 1)):
         window = {"start": 100e-6, "end": 200e-6, "expected": 1, "event": event, "allowed": [2]}
         assert waves.event_figures(time, lines, VDD, [window])[1] == strays
+
+
+
+def dipped(time, dips):
+    """The supply at VDD with dips of (start, low, length), 1 us edges."""
+    supply = np.full(len(time), VDD)
+    for start, low, length in dips:
+        supply -= (VDD - low) * (ramp(time, start, 1e-6, 1.0) - ramp(time, start + 1e-6 + length, 1e-6, 1.0))
+    return supply
+
+
+def falls_below(start, low, level=1.10):
+    return start + 1e-6 * (VDD - level) / (VDD - low)
+
+
+def comes_back(start, low, length, back=1.62):
+    return start + 1e-6 + length + 1e-6 * (back - low) / (VDD - low)
+
+
+def dip_entry(start, length, window=360e-6):
+    return {"start": start, "end": start + 2e-6 + length + window}
+
+
+def dip_run(events, dips, stop=900e-6):
+    time = np.linspace(0, stop, int(round(stop / 0.05e-6)) + 1)
+    supply = dipped(time, dips)
+    lines = np.minimum(fault_waves(time, events), supply[:, None])
+    return time, lines, supply
+
+
+def test_dip_clears_and_returns_on_the_held_line():
+    time, lines, supply = dip_run([(2, 0, 103e-6), (2, 290e-6, 1.0)], [(100e-6, 1.07, 1e-6)])
+    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    assert clear == pytest.approx(103e-6 - falls_below(100e-6, 1.07), abs=0.06e-6)
+    assert returns == pytest.approx(290e-6 - comes_back(100e-6, 1.07, 1e-6), abs=0.06e-6)
+    assert (early, unheld) == (0, 0)
+
+
+def test_a_held_line_that_never_falls_fails_both_times():
+    time, lines, supply = dip_run([(2, 0, 1.0)], [(100e-6, 1.07, 1e-6)])
+    entry = dip_entry(100e-6, 1e-6)
+    clear, _, returns, _ = waves.dip_figures(time, lines, supply, 2, [entry], 1.10, 0.7, 1.62)
+    assert clear == pytest.approx(entry["end"] - falls_below(100e-6, 1.07), abs=0.06e-6)
+    assert returns == pytest.approx(entry["end"] - comes_back(100e-6, 1.07, 1e-6), abs=0.06e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_slower_dip_sets_each_figure(order):
+    starts = [100e-6, 470e-6]
+    clears = [2e-6, 6e-6]
+    settles = [200e-6, 120e-6]
+    falls = [falls_below(s, 1.07) for s in starts]
+    backs = [comes_back(s, 1.07, 1e-6) for s in starts]
+    events = [(2, 0, falls[0] + clears[order[0]]), (2, backs[0] + settles[order[0]], falls[1] + clears[order[1]]),
+              (2, backs[1] + settles[order[1]], 1.0)]
+    time, lines, supply = dip_run(events, [(s, 1.07, 1e-6) for s in starts])
+    entries = [dip_entry(s, 1e-6) for s in starts]
+    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, entries, 1.10, 0.7, 1.62)
+    assert clear == pytest.approx(6e-6, abs=0.1e-6)
+    assert returns == pytest.approx(200e-6, abs=0.1e-6)
+    assert (early, unheld) == (0, 0)
+
+
+def test_lines_before_the_next_output_are_early_and_a_dip_must_start_held():
+    # class 0 shows after the return and the held line glitches before it settles
+    events = [(2, 50e-6, 101e-6), (0, 150e-6, 160e-6), (2, 200e-6, 205e-6), (2, 290e-6, 1.0)]
+    time, lines, supply = dip_run(events, [(100e-6, 1.07, 1e-6)])
+    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    assert (early, unheld) == (2, 0)
+    assert returns == pytest.approx(290e-6 - comes_back(100e-6, 1.07, 1e-6), abs=0.06e-6)
+    unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(40e-6, 1e-6)], 1.10, 0.7, 1.62)[3]
+    assert unheld == 1
+
+
+def test_a_line_below_the_floor_is_not_judged_but_above_it_is():
+    time, lines, supply = dip_run([(2, 0, 100.5e-6), (2, 290e-6, 1.0)], [(100e-6, 0.0, 1e-6)])
+    lines[(time > 101e-6) & (time < 102e-6), 1] = 0.3
+    figures = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    assert figures[0] == pytest.approx(100.5e-6 - falls_below(100e-6, 0.0), abs=0.06e-6) and figures[1] == 0
+    lines[(time > 101e-6) & (time < 102e-6), 1] = 0.0
+    lines[(time > 102.7e-6) & (time < 103e-6), 1] = 1.4
+    assert waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)[1] == 1
+
+
+def test_a_dip_that_misses_the_level_or_the_run_fails():
+    time, lines, supply = dip_run([(2, 0, 1.0)], [(100e-6, 1.2, 1e-6)])
+    with pytest.raises(ValueError):
+        waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    with pytest.raises(ValueError):
+        waves.dip_figures(time, lines, supply, 2, [dip_entry(700e-6, 1e-6)], 1.10, 0.7, 1.62)
+
+
+def test_supply_dip_main_reads_its_case(tmp_path, monkeypatch, capsys):
+    settings = json.loads((waves.ROOT / "benches" / "supply_dip_seq.json").read_text())
+    case = settings["cases"][0]
+    expected = settings["expected"]
+    dips = case["dips"]
+    events = [(expected, 200e-6, dips[0]["start"] + 1e-6)]
+    for dip, after in zip(dips, dips[1:] + [None]):
+        events.append((expected, dip["start"] + 200e-6, after["start"] + 1e-6 if after else 1.0))
+    stop = case["stop"]
+    time = np.linspace(0, stop, int(round(stop / 0.05e-6)) + 1)
+    supply = dipped(time, [(d["start"], d["low"], d["length"]) for d in dips])
+    lines = np.minimum(fault_waves(time, events), supply[:, None])
+    write_waves(tmp_path / "supply_dip.txt", time, np.column_stack([lines, supply]), waves.OUTPUTS + (waves.SUPPLY,))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CASE", "0")
+    assert waves.main(["supply_dip"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    slowest = max(200e-6 + d["start"] - comes_back(d["start"], d["low"], d["length"]) for d in dips)
+    assert float(printed["return_us"]) == pytest.approx(slowest * 1e6, abs=0.1)
+    assert float(printed["clear_us"]) < 1.5
+    assert (printed["early_lines"], printed["lines_high_max"], printed["unheld_dips"]) == ("0", "1", "0")

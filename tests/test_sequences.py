@@ -85,7 +85,7 @@ def test_far_points_pick_the_clearest_corners():
 
 def test_committed_sequences_are_what_the_generator_writes(tmp_path, monkeypatch):
     names = [f"{name}_seq.{kind}" for name in ["agree40", "step", "power", "onehot", "faults", "fault_clear", "fault_window",
-                                                "supply_step", "powerup"] for kind in ("spice", "json")] + ["offset_seq.spice"]
+                                                "supply_step", "supply_dip", "powerup"] for kind in ("spice", "json")] + ["offset_seq.spice"]
     before = {name: (sequences.BENCHES / name).read_text() for name in names}
     monkeypatch.setattr(sequences, "BENCHES", tmp_path)
     assert sequences.main([]) == 0
@@ -169,3 +169,16 @@ def test_the_offset_ramp_turns_and_ends_where_its_deck_measures():
     deck = (sequences.BENCHES / "offset.sp").read_text()
     assert f"tran 1m {times[-1] * 1e3:g}m" in deck
     assert f"from=0 to={turn * 1e3:g}m" in deck and f"from={turn * 1e3:g}m to={times[-1] * 1e3:g}m" in deck
+
+
+def test_supply_dips_cover_depth_length_and_edge_time():
+    settings = json.loads((sequences.BENCHES / "supply_dip_seq.json").read_text())
+    dips = [dip for case in settings["cases"] for dip in case["dips"]]
+    lows = {dip["low"] for dip in dips}
+    assert min(lows) == 0.0 and max(lows) < settings["level"] and any(0.4 < low < settings["floor"] for low in lows)
+    assert min(dip["length"] for dip in dips) <= 1e-6 and max(dip["length"] for dip in dips) >= 1e-3
+    edges = [edge for dip in dips for edge in (dip["fall"], dip["rise"])]
+    assert min(edges) <= 1e-6 and max(edges) >= 100e-6
+    # each return is watched for 1.2 times the power-up row's 300 us
+    for dip in dips:
+        assert dip["end"] - (dip["start"] + dip["fall"] + dip["length"] + dip["rise"]) >= 1.2 * 300e-6 - 1e-9

@@ -116,7 +116,7 @@ The cost came out of simulated time and run structure, with reltol = 1e-4 and ev
 
 ### Open items
 
-Two parts of the current stage are not built, and both stand in `signoff/pending`. The hold's supply detector still compares supply taps on picoamperes, so a fast dip below its falling trip can let the class lines follow the supply (Design review, R7-2 and R7-3), and the `supply_dip` testbench and rows do not exist yet. The output pull-ups are still pfet_01v8 w=8 l=0.15, which leak about 0.2 uA on each low line at ff_hot and make the hold draw about 307 nA there (R7-4), so the `hold_current` row does not exist yet. Lines are defined for supplies of 0.7 V and above.
+`signoff/pending` is empty: every part of the current stage is built and every row is met. The hold's falling trip is a level comparator on the unit rails, and the `supply_dip` rows judge every line through dips from 1 us to 1 ms, down to 0 V, with 1 to 100 us edges, at every corner (Design review, R7-2 and R7-3). Every output pull-up is w=22 l=0.35, and the `hold_current` row holds the hold's quiet current to 50 nA with the fault line low and high (R7-4). Lines are defined for supplies of 0.7 V and above, and every supply-event figure judges a line only there. Only the bump array is drawn; the other blocks are simulated from their schematics, and drawing them is the next stage.
 
 | Design figure | Value | Testbench |
 |---|---|---|

@@ -32,7 +32,7 @@ The winner-take-all mirrors the four class currents into a Lazzaro core and pass
 
 Four subthreshold comparators in the window block compare s1 and s2 with vlo and vhi. An open sensor pulls its node toward vdd and a shorted one toward vss, and either raises the fault line within about 2.5 us. While fault is high every class line is held low through the drivers' inhibit input, and fault itself is taken from the inhibit net, so a class line has fallen before fault rises. The comparators have about 6 mV of hysteresis, so the fault clears about 6 mV inside the window.
 
-The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips at 1.43 to 1.51 V on a rising supply and releases at 1.28 to 1.32 V on a slow fall, below the 1.62 V of the lowest supply. It starts the power-up timer (121 to 131 us), whose end releases the fault line and starts the class timer (32 to 33 us). These figures come from the ``ready`` testbench at the three corners, on the schematic (``hold_trip``, ``hold_time`` and ``class_timer`` rows of the table below). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 33 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply. The detector follows a slow fall but can miss a fast dip below its falling trip, and during such a dip a class line may follow the supply. Below 0.7 V of supply no line can be held under half the supply, because a 5 pF line drains only through its pull-up's junction.
+The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips at about 1.42 to 1.51 V on a rising supply. On a falling supply it is a level comparator on the unit rails, which gives way at 1.15 to 1.35 V on a slow fall, below the 1.62 V of the lowest supply, and takes every line low within about a microsecond of a fast fall through 1.10 V. Its trip starts the power-up timer (about 120 to 130 us), whose end releases the fault line and starts the class timer (about 31 to 32 us). These figures come from the ``ready`` testbench at the three corners, on the schematic (``hold_trip``, ``hold_time`` and ``class_timer`` rows of the table below). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 32 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply and after a dip of any depth below the falling trip (``powerup`` and ``supply_dip`` rows). Lines are defined for supplies of 0.7 V and above: below 0.7 V a line may follow the supply, because a 5 pF line drains only through its pull-up's junction and no pull-down takes it under half the supply in time. The hold draws at most 50 nA with the fault line low or high (``hold_current`` row).
 
 While its sensor is open, each buffer holds its output near 0.7 to 0.9 V through a long device beside its input pair whose gate is on vhi, so the chain restarts from near the range when the sensor returns.
 
@@ -89,7 +89,7 @@ The sign-off corners tie process to supply and temperature.
 | ss_cold | ss | 1.62 | 0 |
 | ff_hot | ff | 1.98 | 70 |
 
-Every line is low from the start of a supply ramp until the hold has ended. The first settled output comes within 300 us of the start of a 10 us or 1 ms ramp, of a return after a 20 us cut, and with a sensor open or shorted at power-up (``powerup_time`` row). The hold's supply detector trips between about 1.43 and 1.51 V on a rising supply and releases between about 1.28 and 1.32 V on a slow fall (``ready`` testbench, schematic), so a supply that steps inside 1.62 to 1.98 V never restarts the hold.
+Every line is low from the start of a supply ramp until the hold has ended. The first settled output comes within 300 us of the start of a 10 us or 1 ms ramp, of a return after a 20 us cut, and with a sensor open or shorted at power-up (``powerup_time`` row). The hold's supply detector trips at about 1.42 to 1.51 V on a rising supply and releases at 1.15 to 1.35 V on a slow fall (``ready`` testbench, schematic), so a supply that steps inside 1.62 to 1.98 V never restarts the hold (``supply_step`` row). A dip below the falling trip, from 1 us to 1 ms long and down to any depth, takes every line low within a few microseconds while the supply is at 0.7 V or more, and the held output returns within 300 us of the supply's return with no line high before it (``supply_dip`` rows). Lines are judged only while the supply is at 0.7 V or more.
 
 ## Template programming
 
@@ -271,6 +271,5 @@ The sign-off corners tie process to supply and temperature. `make crossings` run
 
 **Layout.** Only the bump array is drawn. The bias, buffers, winner-take-all, line drivers, window comparators and hold are simulated from their schematics with estimated wire loads, and the buffer noise row is an estimate from `.noise`.
 
-**Window edges with mismatch.** The window edges are measured nominal at each corner (``window`` testbench, schematic). Their offset sigma of 2.4 to 2.6 mV is a hand figure from the kit's mismatch constants and the device areas; no mismatch run of the window was made (Design review, R6-4).
+**Window edges with mismatch.** The window edges are run with mismatch at tt only, 30 samples of the ``window`` testbench (``window_low_trip``, ``window_low_clear``, ``window_high_trip`` and ``window_high_clear`` rows); at ss_cold and ff_hot they are measured nominal (``window_edge_low`` and ``window_edge_high`` rows).
 
-**Hold current at the fast hot corner.** The hold draws 3.7 nA at tt and 0.6 nA at ss_cold, but 307 nA at ff_hot (``ready`` testbench, schematic, averaged over 40 us with the supply settled), about 0.6 uW. At 1.98 V the falling trip's two nfets see a sixth of the supply on their gates, which at ff and 70 C lies near their threshold. The power row is judged at tt, where it is met.
