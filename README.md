@@ -30,11 +30,11 @@ At any moment exactly one of these holds: one class line is high, the fault line
 | A sensor back in range, until the class timer ends | all low | low |
 | A tie inside the winner-take-all's dead band | all low | low |
 
-The window comparators (`window`) compare both sensor nodes with vlo (120 mV) and vhi (480 mV), 30 mV outside the sensor range, with about 6 mV of hysteresis. The hold (`ready`) contains a supply detector that trips at 1.43 to 1.51 V, a power-up timer of 121 to 131 us started by it, and a class timer of 32 to 33 us (`ready` testbench, every corner, schematic), restarted by the end of the power-up hold and by every return of a sensor into range. The fault line follows the window once the power-up hold has ended. The class lines are released when the class timer has run out, so a returning sensor never shows the class that the broken one left behind. Each buffer has a long clamp device beside its input on vhi, which holds its output near 0.7 to 0.9 V while its sensor is open, so the chain restarts from a nearby level when the sensor returns.
+The window comparators (`window`) compare both sensor nodes with vlo (120 mV) and vhi (480 mV), 30 mV outside the sensor range, with about 6 mV of hysteresis. The hold (`ready`) contains a supply detector that trips at 1.42 to 1.51 V on a rising supply and, as a level comparator on the unit rails, at 1.15 to 1.35 V on a falling one, a power-up timer of 120 to 130 us started by it, and a class timer of 31 to 32 us (`ready` testbench, every corner, schematic), restarted by the end of the power-up hold and by every return of a sensor into range. The fault line follows the window once the power-up hold has ended. The class lines are released when the class timer has run out, so a returning sensor never shows the class that the broken one left behind. Each buffer has a long clamp device beside its input on vhi, which holds its output near 0.7 to 0.9 V while its sensor is open, so the chain restarts from a nearby level when the sensor returns.
 
 ## Results
 
-Every figure in the tables of this section comes from the `signoff run signoff/melva.toml` that `.ci/run` made through `make test` on a fresh clone with an empty HOME of commit 1b16c8a (all of CI took 15.0 minutes and 96 CPU-minutes by `time` on 8 cores, the melva sign-off 863 s of its rows and 4 s of its planted faults) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window`, `ready` and `model_excitation` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
+Every figure in the tables of this section comes from the `signoff run signoff/melva.toml` that `.ci/run` made through `make test` on a fresh clone with an empty HOME of commit 471a900 (all of CI took 16.6 minutes and 124 CPU-minutes by `time` on 8 cores, the melva sign-off 954 s of its rows and 3 s of its planted faults) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). The bump array is simulated from its extracted layout (capacitance only) in every testbench that holds it, and the other blocks from their schematics with estimated wire loads between blocks. The testbenches `widthlaw`, `corr_edge`, `bias`, `wtastep`, `dead_band`, `window`, `ready` and `model_excitation` hold no array, so their figures are schematic only. The model rows are figures of the Python model, fitted at each corner to the `model` testbench's own runs of that corner (extracted array, other blocks schematic).
 
 | Row of the MELVA specification | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure in the tables of this section comes from the `signoff run signoff/m
 | Settled one-hot output after a step across a class boundary | at most 50 us | 31.0 us | ss_cold (27.9 us at tt, 25.1 us at ff_hot) | `step` |
 | Bump peak-position offset, sigma | at most 6 mV | 3.98 mV | tt, 30 samples | `offset` |
 | Buffer phase margin with its bump-array load | at least 55 deg | 81.9 deg | ss_cold | `pm` |
-| Power from all supply current | at most 10 uW | 4.61 uW | tt | `power` |
+| Power from all supply current | at most 10 uW | 4.63 uW | tt | `power` |
 | Model agreement over 2,000 points, mismatch and noise | at least 92 % | 97.40 % | ff_hot (97.45 % at tt and at ss_cold) | `model` (model) |
 | Model class-cell current error | at most 10 % of peak | 3.26 % of peak | ss_cold (3.12 % at tt, 2.77 % at ff_hot) | `model` (model) |
 | Buffer input noise, 1 Hz to 100 kHz (stretch, .noise estimate) | at most 1 mV | 0.141 mV | ff_hot | `noise` |
@@ -51,16 +51,20 @@ Every figure in the tables of this section comes from the `signoff run signoff/m
 
 | Row of `signoff/melva.toml` for the outputs in every state | Bar | Worst | Where | Testbench |
 |---|---|---|---|---|
-| Fault line high, every class line low, after sensor 1 or 2 opens (1 GOhm) | at most 50 us | 2.09 us | ss_cold | `faults` |
-| The same after a short (1 kOhm) | at most 50 us | 2.37 us | ss_cold | `faults` |
-| Class line back after the sensor returns | at most 50 us | 40.3 us | ss_cold (39.6 us at tt, 39.3 us at ff_hot) | `faults` |
+| Fault line high, every class line low, after sensor 1 or 2 opens (1 GOhm) | at most 50 us | 2.11 us | ss_cold | `faults` |
+| The same after a short (1 kOhm) | at most 50 us | 2.39 us | ss_cold | `faults` |
+| Class line back after the sensor returns | at most 50 us | 38.8 us | ss_cold (38.2 us at tt, 38.1 us at ff_hot) | `faults` |
 | Lines high other than the expected after a break or return | 0 | 0 | every corner | `faults` |
 | Most lines high together at any moment | at most 1 | 1 | every corner | `faults` |
 | Holds with the fault line wrong: low with the sensors at 300k and 900k, high with either at 220k or 1.1 MOhm | 0 | 0 | every corner | `fault_window` |
-| Class line after a 1 ms open returns onto a low-current end point | at most 50 us | 38.6 us | ss_cold (36.2 us at tt, 35.3 us at ff_hot) | `fault_clear` |
-| Lines high before the first settled output, 10 us and 1 ms ramps, 20 us cut, sensor 1 open or shorted at power-up | 0 | 0 | every corner, every case | `powerup` |
-| First settled output after the start of the ramp (or the return of the supply) | at most 300 us | 202 us | ss_cold, 10 us ramp | `powerup` |
+| Class line after a 1 ms open returns onto a low-current end point | at most 50 us | 37.2 us | ss_cold (34.9 us at tt, 34.1 us at ff_hot) | `fault_clear` |
+| Lines high before the first settled output, 10 us and 1 ms ramps, 20 us cut, sensor 1 open or shorted at power-up, judged from 0.7 V of supply | 0 | 0 | every corner, every case | `powerup` |
+| First settled output after the start of the ramp (or the return of the supply) | at most 300 us | 200 us | ss_cold, 10 us ramp | `powerup` |
 | Line changes through supply steps between 1.62 and 1.98 V in 1 us, lead 19.4 % | 0 | 0 | every corner | `supply_step` |
+| Every line low after the supply falls through 1.10 V, below the falling trip: dips to 1.07, 1.0, 0.8, 0.5 and 0 V, 1 us to 1 ms long, 1 to 100 us edges | at most 5 us | 0.73 us | ff_hot, 1 us dip to 1.07 V | `supply_dip` |
+| Held class back after the supply returns through 1.62 V | at most 300 us | 157 us | tt, case 0 (129 us at the shortest) | `supply_dip` |
+| Lines high before the next settled output or other than the held class as a dip falls; lines high together; dips not started from a held class | 0; at most 1; 0 | 0; 1; 0 | every corner, every case | `supply_dip` |
+| Quiet current of the hold, the larger of the fault line low and high | at most 50 nA | 43.2 nA | ff_hot (28.6 nA at tt, 28.0 nA at ss_cold) | `ready` |
 | Winner-take-all dead band, smallest lead that settles one line within 50 us | at most 1 % of peak | 0.25 % | every corner | `dead_band` |
 | Stray lines in the one-hot run with breaks, 10 mismatch samples | 0 | 0 | tt | `onehot` |
 | Window edges with mismatch, 30 samples: trip above 110 mV and clear below 150 mV on the low side, trip below 550 mV and clear above 450 mV on the high side | every sample | 113.7, 130.2, 489.2 and 466.7 mV at the worst samples | tt | `window` |
@@ -70,10 +74,11 @@ Every figure in the tables of this section comes from the `signoff run signoff/m
 |---|---|---|
 | Window edges, rising to vhi and falling to vlo | 481.0 to 481.2 mV and 118.8 to 119.1 mV | `window` |
 | Buffer output on its clamp while its sensor is open (extracted array, other blocks schematic) | 0.70 (ss_cold) to 0.87 V (ff_hot) | `faults` |
-| Power from all supply current, every corner (reported; extracted array, other blocks schematic) | 4.12 uW at ss_cold, 4.61 uW at tt, 6.92 uW at ff_hot | `power` |
-| Supply detector trip on a 10 us ramp | 1.43 (ff_hot) to 1.51 V (ss_cold) | `ready` |
-| Power-up timer, from the trip to the release of the fault line | 121 to 131 us | `ready` |
-| Class timer, from a return to the release of the class lines | 32.2 to 33.4 us | `ready` |
+| Power from all supply current, every corner (reported; extracted array, other blocks schematic) | 4.14 uW at ss_cold, 4.63 uW at tt, 5.27 uW at ff_hot | `power` |
+| Supply detector trip on a 10 us ramp | 1.42 (ff_hot) to 1.51 V (ss_cold) | `ready` |
+| Supply detector release on a 2 mV/us fall (the falling trip) | 1.15 (ff_hot) to 1.35 V (ss_cold) | `ready` |
+| Power-up timer, from the trip to the release of the fault line | 120 to 130 us | `ready` |
+| Class timer, from a return to the release of the class lines | 31.0 to 32.1 us | `ready` |
 
 Both agreement misses are the two points of the 40-point set that lead their runner-up by 1 % in the float classifier, and they miss at every corner. The slowest step is the close call onto one of them, which starts from a third class's mean and is timed to a one-hot output on either line of its pair.
 
@@ -83,34 +88,35 @@ The window, the hold and the clamp raised the offset row from 3.22 to 3.98 mV si
 
 ### Run cost
 
-CI took 15.0 minutes on 8 cores and 96 CPU-minutes (user plus sys, `time bash .ci/run` on a fresh clone of commit 1b16c8a beside a read-only copy of the shared documents, with an empty HOME). The table below is `python3 -m reports.runcost` on that run's `build/signoff/melva`. It sums the simulators' own analysis times (`rusage time` in every deck), so a run's CPU is counted once however many runs shared the cores. The longest single run took 3.5 minutes.
+CI took 16.6 minutes on 8 cores and 124 CPU-minutes (user plus sys, `time bash .ci/run` on a fresh clone of commit 471a900 beside a read-only copy of the shared documents, with an empty HOME). The table below is `python3 -m reports.runcost` on that run's `build/signoff/melva`. It sums the simulators' own analysis times (`rusage time` in every deck), so a run's CPU is counted once however many runs shared the cores. The longest single run took 4.7 minutes (`powerup` at ff_hot, the 1 ms ramp). The `supply_dip` testbench added 10.6 CPU-minutes and the `ready` testbench, whose falling-trip rig now falls over 300 us instead of 10 ms, saved 6.0. The previous CI run, of commit 1b16c8a, took 15.0 minutes and 96 CPU-minutes; against it the long whole-circuit runs took 30 to 50 % more CPU (`agree40` 8.7 to 12.9, `step` 6.2 to 9.5 CPU-minutes), and whether the wider output pull-ups or the load on the machine caused that was not separated.
 
 | Testbench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| `onehot` | 10 | 14.0 | 1.8 |
-| `powerup` | 15 | 11.7 | 3.5 |
-| `model` | 3 | 10.1 | 3.5 |
-| `ready` | 3 | 9.9 | 3.5 |
-| `agree40` | 3 | 8.7 | 2.9 |
-| `fault_clear` | 3 | 6.5 | 2.3 |
-| `step` | 3 | 6.2 | 2.2 |
-| `offset` | 30 | 6.0 | 0.3 |
-| `window` | 33 | 5.5 | 0.2 |
-| `fault_window` | 3 | 4.0 | 1.6 |
-| `faults` | 3 | 3.1 | 1.1 |
-| `supply_step` | 3 | 2.3 | 0.9 |
+| `onehot` | 10 | 15.6 | 1.8 |
+| `powerup` | 15 | 13.9 | 4.7 |
+| `agree40` | 3 | 12.9 | 4.3 |
+| `supply_dip` | 9 | 10.6 | 1.4 |
+| `model` | 3 | 9.8 | 3.4 |
+| `step` | 3 | 9.5 | 3.2 |
+| `fault_clear` | 3 | 9.1 | 3.3 |
+| `offset` | 30 | 8.1 | 0.4 |
+| `window` | 33 | 5.6 | 0.2 |
+| `fault_window` | 3 | 5.3 | 2.1 |
+| `faults` | 3 | 4.4 | 1.5 |
+| `ready` | 3 | 3.9 | 1.4 |
+| `supply_step` | 3 | 2.5 | 0.9 |
 | `power` | 3 | 2.0 | 0.8 |
-| `wtastep` | 3 | 1.2 | 0.4 |
-| `bias` | 3 | 1.1 | 0.4 |
-| `widthlaw` | 3 | 0.9 | 0.3 |
-| `dead_band` | 3 | 0.6 | 0.3 |
-| `pm` | 3 | 0.4 | 0.2 |
+| `wtastep` | 3 | 1.1 | 0.4 |
+| `bias` | 3 | 1.0 | 0.3 |
+| `widthlaw` | 3 | 0.8 | 0.3 |
+| `dead_band` | 3 | 0.6 | 0.2 |
+| `pm` | 3 | 0.6 | 0.3 |
 | `noise` | 3 | 0.1 | 0.0 |
-| `corr_edge, fault correlator_single_unit` | 3 | 0.1 | 0.0 |
 | `corr_edge` | 3 | 0.1 | 0.0 |
+| `corr_edge, fault correlator_single_unit` | 3 | 0.1 | 0.0 |
 | `model_excitation, fault excitation2_short` | 3 | 0.0 | 0.0 |
 | `model_excitation` | 3 | 0.0 | 0.0 |
-| all | 145 | 94.8 | 3.5 |
+| all | 154 | 117.6 | 4.7 |
 
 The cost came out of simulated time and run structure, with reltol = 1e-4 and every row, limit and sample count kept (Design notes, Run cost). Settling windows are 60 us, 1.2 times the 50 us bar, power-up cases end 370 us after the supply's last pass through 1.62 V, the one-hot testbench no longer simulates its transient twice, DC sweeps became slow ramps, the offset and the model run on the blocks that set them, and the excitation slip is caught by a 0.5 s run. The earlier CI took 58 to 93 minutes and 400 CPU-minutes.
 

@@ -56,7 +56,7 @@ Failures met while designing MELVA, each with its cause and fix. Figures name th
 
 **A supply cut left the timers charged.** A kit MIM timer capacitor kept 0.36 to 0.42 V through a 20 us cut of the supply to 0 V in the reviewer's own decks (Design review, R6-3), and the first hold's comparison node and latches kept about 0.4 V as well, which would read as supply present and hold ended while the supply came back. The hold now has a restart stage: its settle node charges only once the supply is a pfet threshold up and drains into the collapsed supply, and while it is low it clears the comparison node, both timers and the release latch. Through the ``ready`` testbench's 20 us cut the release node stays below 66 uV at tt and ff_hot and 35 mV at ss_cold (schematic), and ``powerup`` with the cut releases the first line 157 to 172 us after the supply returns (every corner, schematic).
 
-**Hold current of 307 nA at ff_hot.** The ``ready`` testbench read 3.7 nA at tt and 0.6 nA at ss_cold for the hold, but 307 nA at ff_hot (schematic). This note first put the current on the falling-trip comparator. A later check in the design review (R7-4) traced it to the fault line's pull-up, pfet_01v8 w=8 l=0.15, which leaks 198 nA at ff 70 C and 1.98 V while the line is low (3.4 pA at l=0.35), and the class-line pull-ups of the same size leak about 0.2 uA on each low line. Every output pull-up is now w=22 l=0.35, the hold's other lvt pull-ups are l=2, and its supply divider is w=0.5 l=4. The hold draws 18 to 41 nA with the fault line low and 28 to 43 nA with it high over the three corners, and the fault line's 0.2 to 1.4 V edge on 5 pF takes 8.8 ns at ss_cold against 9.0 ns before (``ready``, schematic, `signoff sim` runs of the ready testbench while designing).
+**Hold current of 307 nA at ff_hot.** The ``ready`` testbench read 3.7 nA at tt and 0.6 nA at ss_cold for the hold, but 307 nA at ff_hot (schematic). This note first put the current on the falling-trip comparator. A later check in the design review (R7-4) traced it to the fault line's pull-up, pfet_01v8 w=8 l=0.15, which leaks 198 nA at ff 70 C and 1.98 V while the line is low (3.4 pA at l=0.35), and the class-line pull-ups of the same size leak about 0.2 uA on each low line. Every output pull-up is now w=22 l=0.35, the hold's other lvt pull-ups are l=2, and its supply divider is w=0.5 l=4. The hold draws 18 to 41 nA with the fault line low and 28 to 43 nA with it high over the three corners, and the fault line's 0.2 to 1.4 V edge on 5 pF takes 8.8 ns at ss_cold against 9.0 ns before (``ready``, schematic, `signoff sim` runs of the ready testbench while designing). The whole circuit draws 5.27 uW at ff_hot where it drew 6.92 uW (``power_corners``, CI runs of 471a900 and 1b16c8a, extracted array, other blocks schematic).
 
 **A fast dip left the class lines on.** The first hold compared supply taps on 9 to 17 pA at ss_cold, so its falling trip could not follow a fast fall, and a short dip well below it left two class lines following the supply together (Design review, R7-2). A detector of the size or slope of a drop cannot tell the legal 1 us step from 1.98 to 1.62 V from a dip of the same size lower down, so the falling trip is now a level comparator on the unit rails: one and a half unit sinks against three hvt pfets with five sixths of the supply on their gates, which gives way at 1.15 V (ff_hot) to 1.35 V (ss_cold) on a slow fall. The unit current sags by about a third on the legal step, which only weakens the sink. ok and a unit-current monitor now drive inhibit and the fault gate directly. Every line is low 0.3 to 0.7 us after the supply passes 1.10 V, and the held class is back 129 to 157 us after the return, through dips from 1 us to 1 ms, down to 1.07, 1.0, 0.8, 0.5 and 0 V, with edges of 1 to 100 us (``supply_dip``, every corner, schematic, `signoff sim` runs while designing); ``supply_step`` still changes no line.
 
