@@ -491,6 +491,6 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - R7-6
      - Every one of 30 samples at tt keeps its edges inside the bars: worst trip 113.7 and 489.2 mV, worst clear 130.2 and 466.7 mV.
    * - R7-7
-     - ``make crossings`` ran the window, the hold (``ready``) and the clamp and inhibit (``faults``) at all five crossings with no miss (45 runs in all).
+     - ``make crossings`` ran the window, the hold (``ready``) and the clamp and inhibit (``faults``) at all five crossings with no miss (45 runs in all, commit 1ab22a7), and again after the hold's redesign with one ``supply_dip`` case added (50 runs, no miss, commit 0542357).
    * - R7-8
      - The folders of the README's layout of the repository; pytest passes (198).

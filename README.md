@@ -217,7 +217,7 @@ The excitation slip was chosen with the model. The model fitted at tt predicts 8
 
 ### Crossings
 
-Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block that was run worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. The window, the hold (`ready`) and the buffer clamp and inhibit (`faults`) were added to those runs on the circuit of commit 1ab22a7 and worked at every crossing. A first run of them recorded no window figure, because it asked for the window's 30 mismatch samples at each crossing, and the runner now asks for the nominal run alone.
+Each block's shortest testbench was run once at the crossings of the specification's ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) by `make crossings`, outside CI. Every block that was run worked and met every row there. `doc/crossings.md` holds every figure with the command that made it. The window, the hold (`ready`) and the buffer clamp and inhibit (`faults`) were added to those runs on the circuit of commit 1ab22a7 and worked at every crossing. A first run of them recorded no window figure, because it asked for the window's 30 mismatch samples at each crossing, and the runner now asks for the nominal run alone. The recorded runs are of commit 0542357, after the hold's redesign, with the supply-dip case of the dips to 1.07 and 0 V added (50 runs, no miss): the falling trip lies at 1.16 to 1.35 V, every line is low within 0.6 us of the supply passing 1.10 V, and the hold draws at most 40.2 nA (ff at 1.62 V and 70 C).
 
 ## Use
 

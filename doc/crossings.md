@@ -19,9 +19,9 @@ MELVA holds no kit resistor or capacitor inside the IP, so it has no crossing of
 | bump | `bump` | width_mv | 49.49 | 55.64 | 49.41 | 49.34 | 55.72 |
 | bump | `bump` | gain | 0.997 | 1.015 | 1.025 | 1.014 | 1.025 |
 | bump | `bump` | floor_pct | 0.1155 | 0.3119 | 0.1187 | 0.1182 | 0.3125 |
-| wta and outdrv | `wtastep` | overshoot_pct | 7.044 | 6.041 | 7.234 | 7.394 | 5.629 |
-| wta and outdrv | `wtastep` | settle_us | 6.682 | 5.002 | 6.766 | 6.251 | 5.697 |
-| wta and outdrv | `wtastep` | tie_settle_c_us | 7.238 | 5.98 | 7.296 | 6.963 | 6.689 |
+| wta and outdrv | `wtastep` | overshoot_pct | 7.044 | 6.041 | 7.234 | 7.388 | 5.629 |
+| wta and outdrv | `wtastep` | settle_us | 6.681 | 5.006 | 6.765 | 6.261 | 5.697 |
+| wta and outdrv | `wtastep` | tie_settle_c_us | 7.238 | 5.984 | 7.289 | 6.969 | 6.688 |
 | wta and outdrv | `wtastep` | two_high_us | 0 | 0 | 0 | 0 | 0 |
 | wta and outdrv | `wtastep` | t2_vds_mv | 634.7 | 1056 | 994.6 | 916.3 | 1135 |
 | wta and outdrv | `wtastep` | ic_v_min | 0.5702 | 0.7221 | 0.9302 | 0.7611 | 0.8909 |
@@ -33,21 +33,26 @@ MELVA holds no kit resistor or capacitor inside the IP, so it has no crossing of
 | window | `window` | t_short_us | 1.491 | 1.482 | 1.475 | 1.423 | 1.543 |
 | window | `window` | t_return_us | 3.194 | 1.28 | 0.935 | 1.055 | 1.044 |
 | window | `window` | i_window_na | 40.89 | 40.77 | 41.09 | 40.96 | 40.87 |
-| hold | `ready` | trip_rise_v | 1.511 | 1.432 | 1.52 | 1.539 | 1.373 |
-| hold | `ready` | trip_fall_v | 1.284 | 1.317 | 1.279 | 1.326 | 1.291 |
-| hold | `ready` | t_hold_us | 131.3 | 116.1 | 134.8 | 125.7 | 128.8 |
-| hold | `ready` | t_rearm_us | 33.43 | 30.8 | 34.48 | 32.07 | 33.71 |
-| hold | `ready` | i_ready_na | 0.6053 | 160.6 | 1.222 | 1.091 | 29.13 |
-| hold | `ready` | fault_edge_ns | 8.973 | 6.467 | 4.362 | 5.186 | 5.043 |
-| buffer clamp and inhibit | `faults` | clamp_v | 0.6986 | 0.7952 | 0.8307 | 0.7904 | 0.8625 |
-| buffer clamp and inhibit | `faults` | open_us | 2.091 | 2.061 | 2.072 | 2.047 | 2.103 |
-| buffer clamp and inhibit | `faults` | short_us | 2.371 | 2.36 | 2.351 | 2.298 | 2.425 |
-| buffer clamp and inhibit | `faults` | return_us | 40.3 | 36.92 | 41.37 | 38.55 | 40.91 |
+| hold | `ready` | trip_rise_v | 1.511 | 1.395 | 1.516 | 1.539 | 1.368 |
+| hold | `ready` | trip_fall_v | 1.353 | 1.16 | 1.346 | 1.312 | 1.194 |
+| hold | `ready` | t_hold_us | 130.4 | 114.4 | 133.4 | 124.7 | 126.8 |
+| hold | `ready` | t_rearm_us | 32.14 | 29.32 | 32.55 | 30.67 | 32.37 |
+| hold | `ready` | i_quiet_na | 28.04 | 40.22 | 28.15 | 28.41 | 30.17 |
+| hold | `ready` | fault_edge_ns | 8.785 | 6.73 | 3.65 | 4.915 | 4.712 |
+| hold | `supply_dip` | clear_us | 0.303 | 0.569 | 0.598 | 0.323 | 0.513 |
+| hold | `supply_dip` | early_lines | 0 | 0 | 0 | 0 | 0 |
+| hold | `supply_dip` | return_us | 153.5 | 146.8 | 165.2 | 150.8 | 162.7 |
+| hold | `supply_dip` | lines_high_max | 1 | 1 | 1 | 1 | 1 |
+| hold | `supply_dip` | unheld_dips | 0 | 0 | 0 | 0 | 0 |
+| buffer clamp and inhibit | `faults` | clamp_v | 0.6987 | 0.7953 | 0.8305 | 0.7904 | 0.8625 |
+| buffer clamp and inhibit | `faults` | open_us | 2.111 | 2.073 | 2.087 | 2.061 | 2.117 |
+| buffer clamp and inhibit | `faults` | short_us | 2.387 | 2.377 | 2.365 | 2.309 | 2.438 |
+| buffer clamp and inhibit | `faults` | return_us | 38.83 | 35.62 | 39.96 | 37.64 | 39.27 |
 | buffer clamp and inhibit | `faults` | stray_lines | 0 | 0 | 0 | 0 | 0 |
 | buffer clamp and inhibit | `faults` | lines_high_max | 1 | 1 | 1 | 1 | 1 |
-| whole circuit | `power` | power_uw | 4.117 | 4.857 | 5.057 | 4.587 | 4.749 |
+| whole circuit | `power` | power_uw | 4.145 | 4.257 | 5.091 | 4.617 | 4.676 |
 | whole circuit | `classify` | winner | 0 | 0 | 0 | 0 | 0 |
-| whole circuit | `classify` | settle_us | 17.42 | 12.88 | 20.4 | 13.13 | 13.51 |
+| whole circuit | `classify` | settle_us | 14.73 | 12.88 | 17.95 | 13.11 | 13.5 |
 
 `classify` steps the sensors to R1 = 600k and R2 = 400k, whose float class is 0.
 
@@ -65,6 +70,7 @@ Every figure was made by `signoff sim`. The deck of each run carried the process
 - `wtastep`: schematic of bias, outdrv, wta
 - `window`: schematic of bias, window
 - `ready`: schematic of bias, ready
+- `supply_dip`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
 - `faults`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
 - `power`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
 - `classify`: extracted layout of bump_array; schematic of bias, buffer, outdrv, ready, window, wta
@@ -77,6 +83,6 @@ Every figure was made by `signoff sim`. The deck of each run carried the process
 | tt, 1.8 V, 0 C | `signoff sim signoff/melva.toml BENCH --corner tt --samples 0 -j 1 --out build/crossings/BENCH_tt_1v8_0c --at temp=0` |
 | tt, 1.8 V, 70 C | `signoff sim signoff/melva.toml BENCH --corner tt --samples 0 -j 1 --out build/crossings/BENCH_tt_1v8_70c --at temp=70` |
 
-`classify` adds `--at r1=600000` `--at r2=400000` `--at r1start=715416` `--at r2start=758178`.
+`classify` adds `--at r1=600000` `--at r2=400000` `--at r1start=715416` `--at r2start=758178`, and `supply_dip` adds `--at case=0`.
 
 Generated by reports/crossings.py.

@@ -261,7 +261,7 @@ The first attempt of this record stopped at signoff's 30-minute limit for one ru
 
 ## Crossings
 
-The sign-off corners tie process to supply and temperature. `make crossings` runs each block's shortest testbench once at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) with `signoff sim`. In the runs recorded in the Crossings document, every block worked and met every row at every crossing. Those runs predate the window comparators, the hold, the clamp and the inhibit input, which have not been run at the crossings. The model is fitted at the three sign-off corners only.
+The sign-off corners tie process to supply and temperature. `make crossings` runs each block's shortest testbench once at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss at 1.98 V and 0 C, tt at 0 C and at 70 C) with `signoff sim`. In the runs recorded in the Crossings document, of the circuit with the redesigned hold, every block worked and met every row at every crossing, the window, the hold with one supply-dip case, the clamp and the inhibit input included. The model is fitted at the three sign-off corners only.
 
 ## Limitations
 
