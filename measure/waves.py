@@ -108,9 +108,9 @@ def final_winner(time, lines, vdd, start):
 
 
 def logic_levels(lines, supply):
-    """Each line read as high or low against half of the supply at that moment."""
+    """Each line read as high or low against half of the supply at that moment, and low below SUPPLY_FLOOR."""
     supply = np.asarray(supply, dtype=float).reshape(-1, 1)
-    return (lines > supply / 2) & (supply > SUPPLY_FLOOR)
+    return (lines > supply / 2) & (supply >= SUPPLY_FLOOR)
 
 
 def lasting(time, flags):
@@ -198,13 +198,7 @@ def changes(time, lines, supply, start):
     return int(np.sum(np.any(high[1:] != high[:-1], axis=1)))
 
 
-def judged_high(lines, supply, floor):
-    """Each line read as high against half of the supply, at the samples where the supply is at floor or above."""
-    supply = np.asarray(supply, dtype=float).reshape(-1, 1)
-    return (lines > supply / 2) & (supply >= floor)
-
-
-def dip_figures(time, lines, supply, expected, dips, level, floor, back):
+def dip_figures(time, lines, supply, expected, dips, level, back):
     """Worst clearing time and return time, in seconds, and counts of early lines and unheld dips, over supply dips
     under a held class, each dip judged until the end of its window.
 
@@ -212,8 +206,8 @@ def dip_figures(time, lines, supply, expected, dips, level, floor, back):
     to the window's end. Early lines are those other than the held class that are high from the dip's start until
     it falls below level, and any line high between the clearing and the arrival of the next output. The return
     time runs from the supply rising back through back to the settled held class, and is the window's length if
-    that never settles. Lines are judged only where the supply is at floor or above."""
-    high = judged_high(lines, supply, floor)
+    that never settles. Lines are judged only where the supply is at SUPPLY_FLOOR or above."""
+    high = logic_levels(lines, supply)
     own = np.arange(lines.shape[1]) == expected
     good = settled(lines, supply.reshape(-1, 1), expected)
     right = np.all(high == own, axis=1)
@@ -275,12 +269,12 @@ def main(argv=None):
         settings = json.loads((ROOT / "benches" / "supply_dip_seq.json").read_text())
         case = settings["cases"][int(float(os.environ.get("SIGNOFF_CASE", args.case)))]
         clear, early, returns, unheld = dip_figures(time, lines, supply, settings["expected"], case["dips"],
-                                                    settings["level"], settings["floor"], settings["back"])
+                                                    settings["level"], settings["back"])
         first = case["dips"][0]["start"]
         print(f"clear_us = {clear * 1e6:.3f}")
         print(f"early_lines = {early}")
         print(f"return_us = {returns * 1e6:.3f}")
-        print(f"lines_high_max = {int(judged_high(lines, supply, settings['floor'])[time >= first].sum(axis=1).max())}")
+        print(f"lines_high_max = {int(logic_levels(lines, supply)[time >= first].sum(axis=1).max())}")
         print(f"unheld_dips = {unheld}")
         print(f"* {case['what']}")
         return 0

@@ -237,7 +237,7 @@ def main(argv=None):
     jobs = []
     for block, bench, names in BLOCKS:
         for key, corner, at, expected in CROSSINGS:
-            extra = classify_extra if bench == "classify" else DIP_CASE if bench == "supply_dip" else {}
+            extra = {"classify": classify_extra, "supply_dip": DIP_CASE}.get(bench, {})
             jobs.append((block, bench, names, key, corner, at | extra, expected))
     with ThreadPoolExecutor(PARALLEL) as pool:
         outcomes = list(pool.map(lambda job: run_one(*job), jobs))

@@ -310,7 +310,7 @@ def dip_run(events, dips, stop=900e-6):
 
 def test_dip_clears_and_returns_on_the_held_line():
     time, lines, supply = dip_run([(2, 0, 103e-6), (2, 290e-6, 1.0)], [(100e-6, 1.07, 1e-6)])
-    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 1.62)
     assert clear == pytest.approx(103e-6 - falls_below(100e-6, 1.07), abs=0.06e-6)
     assert returns == pytest.approx(290e-6 - comes_back(100e-6, 1.07, 1e-6), abs=0.06e-6)
     assert (early, unheld) == (0, 0)
@@ -319,7 +319,7 @@ def test_dip_clears_and_returns_on_the_held_line():
 def test_a_held_line_that_never_falls_fails_both_times():
     time, lines, supply = dip_run([(2, 0, 1.0)], [(100e-6, 1.07, 1e-6)])
     entry = dip_entry(100e-6, 1e-6)
-    clear, _, returns, _ = waves.dip_figures(time, lines, supply, 2, [entry], 1.10, 0.7, 1.62)
+    clear, _, returns, _ = waves.dip_figures(time, lines, supply, 2, [entry], 1.10, 1.62)
     assert clear == pytest.approx(entry["end"] - falls_below(100e-6, 1.07), abs=0.06e-6)
     assert returns == pytest.approx(entry["end"] - comes_back(100e-6, 1.07, 1e-6), abs=0.06e-6)
 
@@ -335,7 +335,7 @@ def test_the_slower_dip_sets_each_figure(order):
               (2, backs[1] + settles[order[1]], 1.0)]
     time, lines, supply = dip_run(events, [(s, 1.07, 1e-6) for s in starts])
     entries = [dip_entry(s, 1e-6) for s in starts]
-    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, entries, 1.10, 0.7, 1.62)
+    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, entries, 1.10, 1.62)
     assert clear == pytest.approx(6e-6, abs=0.1e-6)
     assert returns == pytest.approx(200e-6, abs=0.1e-6)
     assert (early, unheld) == (0, 0)
@@ -345,29 +345,29 @@ def test_lines_before_the_next_output_are_early_and_a_dip_must_start_held():
     # class 0 shows after the return and the held line glitches before it settles
     events = [(2, 50e-6, 101e-6), (0, 150e-6, 160e-6), (2, 200e-6, 205e-6), (2, 290e-6, 1.0)]
     time, lines, supply = dip_run(events, [(100e-6, 1.07, 1e-6)])
-    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    clear, early, returns, unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 1.62)
     assert (early, unheld) == (2, 0)
     assert returns == pytest.approx(290e-6 - comes_back(100e-6, 1.07, 1e-6), abs=0.06e-6)
-    unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(40e-6, 1e-6)], 1.10, 0.7, 1.62)[3]
+    unheld = waves.dip_figures(time, lines, supply, 2, [dip_entry(40e-6, 1e-6)], 1.10, 1.62)[3]
     assert unheld == 1
 
 
 def test_a_line_below_the_floor_is_not_judged_but_above_it_is():
     time, lines, supply = dip_run([(2, 0, 100.5e-6), (2, 290e-6, 1.0)], [(100e-6, 0.0, 1e-6)])
     lines[(time > 101e-6) & (time < 102e-6), 1] = 0.3
-    figures = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+    figures = waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 1.62)
     assert figures[0] == pytest.approx(100.5e-6 - falls_below(100e-6, 0.0), abs=0.06e-6) and figures[1] == 0
     lines[(time > 101e-6) & (time < 102e-6), 1] = 0.0
     lines[(time > 102.7e-6) & (time < 103e-6), 1] = 1.4
-    assert waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)[1] == 1
+    assert waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 1.62)[1] == 1
 
 
 def test_a_dip_that_misses_the_level_or_the_run_fails():
     time, lines, supply = dip_run([(2, 0, 1.0)], [(100e-6, 1.2, 1e-6)])
     with pytest.raises(ValueError):
-        waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 0.7, 1.62)
+        waves.dip_figures(time, lines, supply, 2, [dip_entry(100e-6, 1e-6)], 1.10, 1.62)
     with pytest.raises(ValueError):
-        waves.dip_figures(time, lines, supply, 2, [dip_entry(700e-6, 1e-6)], 1.10, 0.7, 1.62)
+        waves.dip_figures(time, lines, supply, 2, [dip_entry(700e-6, 1e-6)], 1.10, 1.62)
 
 
 def test_supply_dip_main_reads_its_case(tmp_path, monkeypatch, capsys):

@@ -3,6 +3,7 @@ import json
 import numpy as np
 import pytest
 
+from measure import waves
 from stimulus import sequences
 
 MEANS = np.array([[0.2, 0.2], [0.4, 0.2], [0.2, 0.4], [0.4, 0.4]])
@@ -175,7 +176,7 @@ def test_supply_dips_cover_depth_length_and_edge_time():
     settings = json.loads((sequences.BENCHES / "supply_dip_seq.json").read_text())
     dips = [dip for case in settings["cases"] for dip in case["dips"]]
     lows = {dip["low"] for dip in dips}
-    assert min(lows) == 0.0 and max(lows) < settings["level"] and any(0.4 < low < settings["floor"] for low in lows)
+    assert min(lows) == 0.0 and max(lows) < settings["level"] and any(0.4 < low < waves.SUPPLY_FLOOR for low in lows)
     assert min(dip["length"] for dip in dips) <= 1e-6 and max(dip["length"] for dip in dips) >= 1e-3
     edges = [edge for dip in dips for edge in (dip["fall"], dip["rise"])]
     assert min(edges) <= 1e-6 and max(edges) >= 100e-6
