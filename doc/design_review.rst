@@ -485,7 +485,7 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - R4-2
      - Class height from the WTA mirror and core 3.0 to 3.4 % sigma (``make budget``).
    * - R7-1, R7-5
-     - CI took 15.0 minutes and 96 CPU-minutes on 8 cores, its longest run 3.5 minutes, on commit 1b16c8a, and 16.6 minutes and 124 CPU-minutes, its longest run 4.7 minutes, on commit 471a900 with the supply-dip testbench (the README's run-cost table). Every row is met.
+     - CI took 15.0 minutes and 96 CPU-minutes on 8 cores, its longest run 3.5 minutes, on commit 1b16c8a, 16.6 minutes and 124 CPU-minutes, its longest run 4.7 minutes, on commit 471a900 with the supply-dip testbench (the README's run-cost table), and 22.4 minutes and 168 CPU-minutes, its longest run 6.3 minutes, on commit b31b1ac with the same netlists and decks. Every row is met.
    * - R7-2, R7-3, R7-4
      - Met in the CI run of 471a900: every line low within 0.73 us of the supply passing 1.10 V and the held class back within 157 us, no early line, at every corner and dip case (``supply_dip``); the hold draws at most 43.2 nA (``hold_current``, ff_hot); ``supply_step`` 0 changes; ``powerup`` 200 us at worst with no early line. ``power_corners`` reads 4.14, 4.63 and 5.27 uW at ss_cold, tt and ff_hot, where it read 6.92 uW at ff_hot with the short pull-ups.
    * - R7-6
