@@ -4,7 +4,7 @@
 * each divider nfet sits in its own p-well with body on source, so the six split vdd equally.
 * the chain only carries picoamps, and the mim pairs hold the taps through ramps and steps.
 * each pair is in its tap's ratio, corrected for the gate load on that tap (tap1 carries the level comparator's gates).
-* w=0.5 l=4 keeps the chain's leakage out of the quiet current at ff 70 C
+* w=0.5 l=4 passes about a sixteenth of the current of a w=2 l=1 chain into the quiet current
 xdiv1 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdiv2 tap2 tap2 tap1 tap1 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdiv3 tap3 tap3 tap2 tap2 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -88,7 +88,8 @@ xreleasedclear released restart vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * unit current present
 * starved is pulled up by a quarter-unit source and down by a half-unit sink, so it sits low and fed high while the
 * unit current runs. when the sink side stops first, as vbn falls with a collapsing reference, starved rises and fed
-* holds inhibit and the fault line off until the unit current is back
+* holds inhibit and the fault line off until the unit current is back. in the one supply-dip run whose inner nodes
+* were read (ss 0 C, dips of 10 us and 1 us to 0.5 V) ok fell first and fed did not fall
 xstarvesrc1 starvesrc1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstarvesrc2 starvesrc2 vbp starvesrc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstarvesrc3 starvesrc3 vbp starvesrc2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
