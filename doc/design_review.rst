@@ -342,7 +342,7 @@ The plan that released the class lines by a class timer instead of a winner dete
      - A fault line driven straight from the window rises before the class line has fallen, so both are high for a few nanoseconds.
      - high
      - The fault line is taken from the inhibit net after the class drivers' inhibit has been asserted.
-     - ``fault_onehot``, ``onehot_many``
+     - ``fault_onehot``, ``onehot_many``. These rows count overlaps of 1 us or more, so they do not show the few-nanosecond overlap at the pins, which remains.
    * - R6-3
      - A MIM timer capacitor keeps 0.36 to 0.42 V through a 20 us cut to 0 V, which ends the next hold early, and inhibit read from it would let the lines follow the supply for about 1.8 us.
      - medium
@@ -477,7 +477,7 @@ The covering runs below are from the ``signoff run signoff/melva.toml`` and ``si
    * - R5-6, R6-1
      - ``fault_return`` 40.3 us and ``fault_clear`` 38.6 us at most (ss_cold), with no stray line. The class timer reads 32.2 to 33.4 us.
    * - R5-8, R6-2
-     - ``fault_onehot`` at most 1 line at any moment, ``fault_stray`` 0 at every corner, ``onehot_stray`` 0 and ``onehot_many`` 1 in all 10 samples at tt.
+     - ``fault_onehot`` at most 1 line for 1 us or longer, ``fault_stray`` 0 at every corner, ``onehot_stray`` 0 and ``onehot_many`` 1 in all 10 samples at tt. These rows count overlaps of 1 us or more, so they do not show the few-nanosecond overlap at the pins at a sensor break, which remains.
    * - R6-5
      - ``dead_band`` as above, its bar set before the run.
    * - R6-6

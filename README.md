@@ -20,7 +20,7 @@ iref ─► bias ─┬─ 0.5 uA ─► s1 ─► buffer ─► x1 ──┐   
 
 ### Outputs in every state
 
-At any moment exactly one of these holds: one class line is high, the fault line is high with every class line low, or every line is low. Two lines are never high together.
+Apart from overlaps shorter than 1 us while lines change, exactly one of these holds at any moment: one class line is high, the fault line is high with every class line low, or every line is low. Two lines are never high together for 1 us or longer. At a sensor break the fault line can rise through half the supply just before the held class line has fallen through it.
 
 | State | Class lines | fault |
 |---|---|---|
@@ -55,15 +55,15 @@ Every figure in the tables of this section comes from the `signoff run signoff/m
 | The same after a short (1 kOhm) | at most 50 us | 2.39 us | ss_cold | `faults` |
 | Class line back after the sensor returns | at most 50 us | 38.8 us | ss_cold (38.2 us at tt, 38.1 us at ff_hot) | `faults` |
 | Lines high other than the expected after a break or return | 0 | 0 | every corner | `faults` |
-| Most lines high together at any moment | at most 1 | 1 | every corner | `faults` |
+| Most lines high together for 1 us or longer | at most 1 | 1 | every corner | `faults` |
 | Holds with the fault line wrong: low with the sensors at 300k and 900k, high with either at 220k or 1.1 MOhm | 0 | 0 | every corner | `fault_window` |
 | Class line after a 1 ms open returns onto a low-current end point | at most 50 us | 37.2 us | ss_cold (34.9 us at tt, 34.1 us at ff_hot) | `fault_clear` |
 | Lines high before the first settled output, 10 us and 1 ms ramps, 20 us cut, sensor 1 open or shorted at power-up, judged from 0.7 V of supply | 0 | 0 | every corner, every case | `powerup` |
-| First settled output after the start of the ramp (or the return of the supply) | at most 300 us | 200 us | ss_cold, 10 us ramp | `powerup` |
+| First settled output after the supply reaches 1.62 V (or returns through it) | at most 300 us | 200 us | ss_cold, 10 us ramp | `powerup` |
 | Line changes through supply steps between 1.62 and 1.98 V in 1 us, lead 19.4 % | 0 | 0 | every corner | `supply_step` |
 | Every line low after the supply falls through 1.10 V, below the falling trip: dips to 1.07, 1.0, 0.8, 0.5 and 0 V, 1 us to 1 ms long, 1 to 100 us edges | at most 5 us | 0.73 us | ff_hot, 1 us dip to 1.07 V | `supply_dip` |
 | Held class back after the supply returns through 1.62 V | at most 300 us | 157 us | tt, case 0 (129 us at the shortest) | `supply_dip` |
-| Lines high before the next settled output or other than the held class as a dip falls; lines high together; dips not started from a held class | 0; at most 1; 0 | 0; 1; 0 | every corner, every case | `supply_dip` |
+| Lines high before the next settled output or other than the held class as a dip falls; lines high together for 1 us or longer; dips not started from a held class | 0; at most 1; 0 | 0; 1; 0 | every corner, every case | `supply_dip` |
 | Quiet current of the hold, the larger of the fault line low and high | at most 50 nA | 43.2 nA | ff_hot (28.6 nA at tt, 28.0 nA at ss_cold) | `ready` |
 | Winner-take-all dead band, smallest lead that settles one line within 50 us | at most 1 % of peak | 0.25 % | every corner | `dead_band` |
 | Stray lines in the one-hot run with breaks, 10 mismatch samples | 0 | 0 | tt | `onehot` |

@@ -30,7 +30,7 @@ The winner-take-all mirrors the four class currents into a Lazzaro core and pass
 
 ### Fault line and power-up hold
 
-Four subthreshold comparators in the window block compare s1 and s2 with vlo and vhi. An open sensor pulls its node toward vdd and a shorted one toward vss, and either raises the fault line within about 2.5 us. While fault is high every class line is held low through the drivers' inhibit input, and fault itself is taken from the inhibit net, so a class line has fallen before fault rises. The comparators have about 6 mV of hysteresis, so the fault clears about 6 mV inside the window.
+Four subthreshold comparators in the window block compare s1 and s2 with vlo and vhi. An open sensor pulls its node toward vdd and a shorted one toward vss, and either raises the fault line within about 2.5 us. While fault is high every class line is held low through the drivers' inhibit input, and fault itself is taken from the inhibit net, which starts the class lines' fall, so at the pins the fault line can rise through half the supply just before the class line has fallen through it. The comparators have about 6 mV of hysteresis, so the fault clears about 6 mV inside the window. The fault line's delay after an open and the class line's return after a break grow with the sensor pin's capacitance.
 
 The hold block contains a supply detector, a power-up timer and a class timer, each timer a kit MIM capacitor charged by a unit current from the bias rails and discharged while it is reset. The detector trips at about 1.42 to 1.51 V on a rising supply. On a falling supply it is a level comparator on the unit rails, which gives way at 1.15 to 1.35 V on a slow fall, below the 1.62 V of the lowest supply, and takes every line low within about a microsecond of a fast fall through 1.10 V. Its trip starts the power-up timer (about 120 to 130 us), whose end releases the fault line and starts the class timer (about 31 to 32 us). These figures come from the ``ready`` testbench at the three corners, on the schematic (``hold_trip``, ``hold_time`` and ``class_timer`` rows of the table below). The class timer is reset while fault is high, so after a sensor returns into range the class lines stay low for about 32 us, long enough for the chain to settle on the new class, and the class that the broken sensor left behind never shows. Until the detector has tripped and the timers have run out every line is low, also after a short cut of the supply and after a dip of any depth below the falling trip (``powerup`` and ``supply_dip`` rows). Lines are defined for supplies of 0.7 V and above: below 0.7 V a line may follow the supply, because a 5 pF line drains only through its pull-up's junction and no pull-down takes it under half the supply in time. The hold draws at most 50 nA with the fault line low or high (``hold_current`` row).
 
@@ -79,6 +79,7 @@ The template pins drive transistor gates and n-wells, so they draw only leakage.
 | Template well vw | vfw | | 1.62 | V |
 | Fixed well vfw | | 1.28 | | V |
 | Class and fault line load (as characterised) | | 5 | | pF |
+| Sensor pin capacitance (as characterised) | | 2 | | pF |
 | Window pins vlo, vhi | | 0.12, 0.48 | | V |
 
 The sign-off corners tie process to supply and temperature.
@@ -89,7 +90,7 @@ The sign-off corners tie process to supply and temperature.
 | ss_cold | ss | 1.62 | 0 |
 | ff_hot | ff | 1.98 | 70 |
 
-Every line is low from the start of a supply ramp until the hold has ended. The first settled output comes within 300 us of the start of a 10 us or 1 ms ramp, of a return after a 20 us cut, and with a sensor open or shorted at power-up (``powerup_time`` row). The hold's supply detector trips at about 1.42 to 1.51 V on a rising supply and releases at 1.15 to 1.35 V on a slow fall (``ready`` testbench, schematic), so a supply that steps inside 1.62 to 1.98 V never restarts the hold (``supply_step`` row). A dip below the falling trip, from 1 us to 1 ms long and down to any depth, takes every line low within a few microseconds while the supply is at 0.7 V or more, and the held output returns within 300 us of the supply's return with no line high before it (``supply_dip`` rows). Lines are judged only while the supply is at 0.7 V or more.
+Every line is low from the start of a supply ramp until the hold has ended. The first settled output comes within 300 us of the supply reaching 1.62 V, after a 10 us or a 1 ms ramp, after a return from a 20 us cut, and with a sensor open or shorted at power-up (``powerup_time`` row). The hold's supply detector trips at about 1.42 to 1.51 V on a rising supply and releases at 1.15 to 1.35 V on a slow fall (``ready`` testbench, schematic), so a supply that steps inside 1.62 to 1.98 V never restarts the hold (``supply_step`` row). A dip below the falling trip, from 1 us to 1 ms long and down to any depth, takes every line low within a few microseconds while the supply is at 0.7 V or more, and the held output returns within 300 us of the supply's return with no line high before it (``supply_dip`` rows). Lines are judged only while the supply is at 0.7 V or more.
 
 ## Template programming
 
@@ -148,12 +149,12 @@ From build/signoff/melva/report.json (2026-12-23 16:19 UTC, verdict PASS). Every
 | Lowest class node after power-up, above the second bump's correlator saturation edge (`class_node_headroom`) | ss_cold, tt, ff_hot | 0.5919 | 0.8327 | 1.104 | V | at least 0.2 | `step` | extracted array, other blocks schematic |
 | Reference node voltage, the compliance left to the off-chip sink (`iref_headroom`) | ss_cold, tt, ff_hot | 0.6119 | 0.8559 | 1.13 | V | at least 0.5 | `bias` | schematic |
 | With mismatch, at least one class line high at every held point (`onehot_none`) | tt, 10 samples | 1 | 1 | 1 | lines | at least 1 | `onehot` | extracted array, other blocks schematic |
-| With mismatch, at most one line high at any time, the fault line included, through held points, breaks and returns (`onehot_many`) | tt, 10 samples | 1 | 1 | 1 | lines | at most 1 | `onehot` | extracted array, other blocks schematic |
+| With mismatch, at most one line high for 1 us or longer, the fault line included, through held points, breaks and returns (`onehot_many`) | tt, 10 samples | 1 | 1 | 1 | lines | at most 1 | `onehot` | extracted array, other blocks schematic |
 | Fault line high and every class line low after a sensor opens (1 GOhm) while a class is held, and held while open (`fault_open`) | ss_cold, tt, ff_hot | 2.075 | 2.089 | 2.111 | us | at most 50 | `faults` | extracted array, other blocks schematic |
 | Fault line high and every class line low after a sensor shorts (1 kOhm) while a class is held, and held while shorted (`fault_short`) | ss_cold, tt, ff_hot | 2.367 | 2.367 | 2.387 | us | at most 50 | `faults` | extracted array, other blocks schematic |
 | Settled class line after an opened or shorted sensor returns into range (`fault_return`) | ss_cold, tt, ff_hot | 38.1 | 38.23 | 38.83 | us | at most 50 | `faults` | extracted array, other blocks schematic |
 | Lines that rise through a sensor's break and return other than the held class, the fault line and the next class (`fault_stray`) | ss_cold, tt, ff_hot | 0 | 0 | 0 | lines | at most 0 | `faults` | extracted array, other blocks schematic |
-| Lines high together at any time through the breaks and returns, the fault line included (`fault_onehot`) | ss_cold, tt, ff_hot | 1 | 1 | 1 | lines | at most 1 | `faults` | extracted array, other blocks schematic |
+| Lines high together for 1 us or longer through the breaks and returns, the fault line included (`fault_onehot`) | ss_cold, tt, ff_hot | 1 | 1 | 1 | lines | at most 1 | `faults` | extracted array, other blocks schematic |
 | Fault line low with the sensors at 300k and 900k, high with either at 220k or 1.1 MOhm (`fault_window`) | ss_cold, tt, ff_hot | 0 | 0 | 0 | holds | at most 0 | `fault_window` | extracted array, other blocks schematic |
 | Settled class line after a sensor broken for 1 ms returns onto the settling bench's low-current points (`fault_clear`) | ss_cold, tt, ff_hot | 34.06 | 34.94 | 37.24 | us | at most 50 | `fault_clear` | extracted array, other blocks schematic |
 | Lines that rise after a 1 ms break other than the held class, the fault line and the returning class (`fault_clear_stray`) | ss_cold, tt, ff_hot | 0 | 0 | 0 | lines | at most 0 | `fault_clear` | extracted array, other blocks schematic |
@@ -163,7 +164,7 @@ From build/signoff/melva/report.json (2026-12-23 16:19 UTC, verdict PASS). Every
 | Every line low after the supply falls below the falling trip, worst dip (`supply_dip`) | ss_cold, tt, ff_hot, case 0 1 2 | 0 |  | 0.733 | us | at most 5 | `supply_dip` | extracted array, other blocks schematic |
 | Lines other than the held class high as a dip falls, and any line high after the clearing before the next settled output (`supply_dip_quiet`) | ss_cold, tt, ff_hot, case 0 1 2 | 0 |  | 0 | lines | at most 0 | `supply_dip` | extracted array, other blocks schematic |
 | Settled held class after the supply returns through 1.62 V, worst dip, within the power-up row's time (`supply_dip_return`) | ss_cold, tt, ff_hot, case 0 1 2 | 129 |  | 156.6 | us | at most 300 | `supply_dip` | extracted array, other blocks schematic |
-| Lines high together at any time through the dips, the fault line included (`supply_dip_onehot`) | ss_cold, tt, ff_hot, case 0 1 2 | 1 |  | 1 | lines | at most 1 | `supply_dip` | extracted array, other blocks schematic |
+| Lines high together for 1 us or longer through the dips, the fault line included (`supply_dip_onehot`) | ss_cold, tt, ff_hot, case 0 1 2 | 1 |  | 1 | lines | at most 1 | `supply_dip` | extracted array, other blocks schematic |
 | Dips that start without the held class settled, so that the run judges each dip from a held output (`supply_dip_held`) | ss_cold, tt, ff_hot, case 0 1 2 | 0 |  | 0 | dips | at most 0 | `supply_dip` | extracted array, other blocks schematic |
 | Quiet current of the ready block, the larger of the fault line low and high, at the corner's supply (`hold_current`) | ss_cold, tt, ff_hot | 28.04 | 28.56 | 43.16 | nA | at most 50 | `ready` | schematic |
 | WTA and drivers alone, the smallest lead at half the class peak that gives one settled class line within 50 us (`dead_band`) | ss_cold, tt, ff_hot | 0.25 | 0.25 | 0.25 | % of peak | at most 1 | `dead_band` | schematic |
