@@ -88,7 +88,7 @@ The window, the hold and the clamp raised the offset row from 3.22 to 3.98 mV si
 
 ### Run cost
 
-CI took 16.6 minutes on 8 cores and 124 CPU-minutes (user plus sys, `time bash .ci/run` on a fresh clone of commit 471a900 beside a read-only copy of the shared documents, with an empty HOME). The table below is `python3 -m reports.runcost` on that run's `build/signoff/melva`. It sums the simulators' own analysis times (`rusage time` in every deck), so a run's CPU is counted once however many runs shared the cores. The longest single run took 4.7 minutes (`powerup` at ff_hot, the 1 ms ramp). The `supply_dip` testbench added 10.6 CPU-minutes and the `ready` testbench, whose falling-trip rig now falls over 300 us instead of 10 ms, saved 6.0. The previous CI run, of commit 1b16c8a, took 15.0 minutes and 96 CPU-minutes; against it the long whole-circuit runs took 30 to 50 % more CPU (`agree40` 8.7 to 12.9, `step` 6.2 to 9.5 CPU-minutes), and whether the wider output pull-ups or the load on the machine caused that was not separated. A later CI run, of commit b31b1ac, whose netlists and decks are those of 471a900 (it changed only the post-processing's code, which gives the same figures), took 22.4 minutes and 168 CPU-minutes (user 165.5 plus sys 2.3), 160.6 simulator CPU-minutes with its longest run 6.3 minutes (`powerup` at ff_hot), and met every row; the same simulations thus vary by about 37 % in CPU from one run to the next on this machine.
+CI took 16.6 minutes on 8 cores and 124 CPU-minutes (user plus sys, `time bash .ci/run` on a fresh clone of commit 471a900 beside a read-only copy of the shared documents, with an empty HOME). The table below is `python3 -m reports.runcost` on that run's `build/signoff/melva`. It sums the simulators' own analysis times (`rusage time` in every deck), so a run's CPU is counted once however many runs shared the cores. The longest single run took 4.7 minutes (`powerup` at ff_hot, the 1 ms ramp). The `supply_dip` testbench added 10.6 CPU-minutes and the `ready` testbench, whose falling-trip rig now falls over 300 us instead of 10 ms, saved 6.0. The previous CI run, of commit 1b16c8a, took 15.0 minutes and 96 CPU-minutes; against it the long whole-circuit runs took 30 to 50 % more CPU (`agree40` 8.7 to 12.9, `step` 6.2 to 9.5 CPU-minutes), and whether the wider output pull-ups or the load on the machine caused that was not separated. A later CI run, of commit b31b1ac, whose netlists and decks are those of 471a900 (it changed only the post-processing's code, which gives the same figures), took 22.4 minutes and 168 CPU-minutes (user 165.5 plus sys 2.3), 160.6 simulator CPU-minutes with its longest run 6.3 minutes (`powerup` at ff_hot), and met every row; the same simulations thus vary by about 37 % in CPU from one run to the next on this machine. The CI run of commit 40b3183, which changed documents and row descriptions only, took 17.4 minutes and 126 CPU-minutes (user 124.3 plus sys 2.1) on a fresh clone beside a read-only copy of the shared documents, with an empty HOME, and met every row.
 
 | Testbench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
